@@ -1,0 +1,59 @@
+// Korwa wake-up sequencer for the quadrupler bias.
+`timescale 1ps / 1ps
+
+module wake_sequencer #(
+    parameter int CHARGE_CYCLES = 2,  // first counting edge to end of fast charge
+    parameter int READY_CYCLES  = 6   // first counting edge to ready
+) (
+    input  logic clk,
+    input  logic rst_n,
+    input  logic enable,
+    output logic bias_en,
+    output logic fast_charge,
+    output logic ready
+);
+
+    localparam int COUNT_BITS = $clog2(READY_CYCLES + 2);
+
+    logic                  clear_n;
+    logic [1:0]            sync;
+    logic                  released;
+    logic [COUNT_BITS-1:0] count;
+    logic                  charge_done;
+
+    // ASYNCHRONOUS CONTROLS
+    // Enable and reset reach the outputs without the clock. Charging starts
+    // at once and power-down does not wait for an edge.
+    assign clear_n     = rst_n & enable;
+    assign bias_en     = clear_n;
+    assign fast_charge = clear_n & ~charge_done;
+
+    // RESET SYNCHRONIZER
+    always_ff @(posedge clk or negedge clear_n) begin
+        if (!clear_n)
+            sync <= 2'b00;
+        else
+            sync <= {sync[0], 1'b1};
+    end
+
+    assign released = sync[1];
+
+    // WAKE-UP COUNTER
+    // These flops share the asynchronous clear with the synchronizer but hold
+    // their cleared value until it releases, so a recovery violation on the
+    // enable edge cannot disturb them.
+    always_ff @(posedge clk or negedge clear_n) begin
+        if (!clear_n) begin
+            count       <= '0;
+            charge_done <= 1'b0;
+            ready       <= 1'b0;
+        end else if (released && !ready) begin
+            count <= count + 1'b1;
+            if (count == COUNT_BITS'(CHARGE_CYCLES))
+                charge_done <= 1'b1;
+            if (count == COUNT_BITS'(READY_CYCLES))
+                ready <= 1'b1;
+        end
+    end
+
+endmodule
