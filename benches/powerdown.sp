@@ -52,113 +52,109 @@ foreach device q1 q2 q3 q4 q5 q6 q7
   echo "vbe_min_v_$device = $&low"
 end
 * BIAS GENERATOR NPNS
-let vbe__ref = v(xdut.xbias.xbg.nbias) - v(xdut.xbias.xbg.e_ref)
-let low = vecmin(vbe__ref)
+let vbe_ref = v(xdut.xbias.xbg.nbias) - v(xdut.xbias.xbg.e_ref)
+let low = vecmin(vbe_ref)
 echo "vbe_min_v = $&low"
-echo "vbe_min_v__ref = $&low"
-let vbe__help = v(iref) - v(xdut.xbias.xbg.nbias)
-let low = vecmin(vbe__help)
+echo "vbe_min_v_ref = $&low"
+let vbe_help = v(iref) - v(xdut.xbias.xbg.nbias)
+let low = vecmin(vbe_help)
 echo "vbe_min_v = $&low"
-echo "vbe_min_v__help = $&low"
-let vbe__pm = v(xdut.xbias.xbg.nbias) - v(xdut.xbias.xbg.e_pm)
-let low = vecmin(vbe__pm)
+echo "vbe_min_v_help = $&low"
+let vbe_r_ce = v(xdut.xbias.xbg.j_ce)
+let low = vecmin(vbe_r_ce)
 echo "vbe_min_v = $&low"
-echo "vbe_min_v__pm = $&low"
-let vbe__pmf = v(xdut.xbias.xbg.nb_fc) - v(xdut.xbias.xbg.e_pmf)
-let low = vecmin(vbe__pmf)
+echo "vbe_min_v_r_ce = $&low"
+let vbe_s_ce = v(xdut.xbias.xbg.nbias) - v(xdut.xbias.xbg.e_s_ce)
+let low = vecmin(vbe_s_ce)
 echo "vbe_min_v = $&low"
-echo "vbe_min_v__pmf = $&low"
-let vbe__r_ce = v(xdut.xbias.xbg.j_ce)
-let low = vecmin(vbe__r_ce)
+echo "vbe_min_v_s_ce = $&low"
+let vbe_r_buf = v(xdut.xbias.xbg.j_buf) - v(xdut.xbias.xbg.e_buf)
+let low = vecmin(vbe_r_buf)
 echo "vbe_min_v = $&low"
-echo "vbe_min_v__r_ce = $&low"
-let vbe__s_ce = v(xdut.xbias.xbg.nbias) - v(xdut.xbias.xbg.e_s_ce)
-let low = vecmin(vbe__s_ce)
+echo "vbe_min_v_r_buf = $&low"
+let vbe_s_buf = v(xdut.xbias.xbg.nbias) - v(xdut.xbias.xbg.e_s_buf)
+let low = vecmin(vbe_s_buf)
 echo "vbe_min_v = $&low"
-echo "vbe_min_v__s_ce = $&low"
-let vbe__rc_ce = v(xdut.xbias.xbg.jc_ce)
-let low = vecmin(vbe__rc_ce)
+echo "vbe_min_v_s_buf = $&low"
+let vbe_j_cas = v(xdut.xbias.xbg.j_cas)
+let low = vecmin(vbe_j_cas)
 echo "vbe_min_v = $&low"
-echo "vbe_min_v__rc_ce = $&low"
-let vbe__r_buf = v(xdut.xbias.xbg.j_buf) - v(xdut.xbias.xbg.e_buf)
-let low = vecmin(vbe__r_buf)
+echo "vbe_min_v_j_cas = $&low"
+let vbe_r_cas = v(xdut.xbias.xbg.nbias) - v(xdut.xbias.xbg.e_r_cas)
+let low = vecmin(vbe_r_cas)
 echo "vbe_min_v = $&low"
-echo "vbe_min_v__r_buf = $&low"
-let vbe__s_buf = v(xdut.xbias.xbg.nbias) - v(xdut.xbias.xbg.e_s_buf)
-let low = vecmin(vbe__s_buf)
+echo "vbe_min_v_r_cas = $&low"
+let vbe_jc_cas1 = v(xdut.xbias.xbg.jc_cas)
+let low = vecmin(vbe_jc_cas1)
 echo "vbe_min_v = $&low"
-echo "vbe_min_v__s_buf = $&low"
-let vbe__rc_buf = v(xdut.xbias.xbg.jc_buf) - v(xdut.xbias.xbg.ec_buf)
-let low = vecmin(vbe__rc_buf)
+echo "vbe_min_v_jc_cas1 = $&low"
+let vbe_jc_cas2 = v(xdut.xbias.xbg.jc_cas)
+let low = vecmin(vbe_jc_cas2)
 echo "vbe_min_v = $&low"
-echo "vbe_min_v__rc_buf = $&low"
-let vbe__j_cas = v(xdut.xbias.xbg.j_cas)
-let low = vecmin(vbe__j_cas)
+echo "vbe_min_v_jc_cas2 = $&low"
+let vbe_rc_cas1 = v(xdut.xbias.xbg.nb_fc) - v(xdut.xbias.xbg.ec_cas1)
+let low = vecmin(vbe_rc_cas1)
 echo "vbe_min_v = $&low"
-echo "vbe_min_v__j_cas = $&low"
-let vbe__r_cas = v(xdut.xbias.xbg.nbias) - v(xdut.xbias.xbg.e_r_cas)
-let low = vecmin(vbe__r_cas)
+echo "vbe_min_v_rc_cas1 = $&low"
+let vbe_rc_cas2 = v(xdut.xbias.xbg.nb_fc) - v(xdut.xbias.xbg.ec_cas2)
+let low = vecmin(vbe_rc_cas2)
 echo "vbe_min_v = $&low"
-echo "vbe_min_v__r_cas = $&low"
-let vbe__jc_cas1 = v(xdut.xbias.xbg.jc_cas)
-let low = vecmin(vbe__jc_cas1)
+echo "vbe_min_v_rc_cas2 = $&low"
+let vbe_r_cb = v(xdut.xbias.xbg.nbias) - v(xdut.xbias.xbg.e_r_cb)
+let low = vecmin(vbe_r_cb)
 echo "vbe_min_v = $&low"
-echo "vbe_min_v__jc_cas1 = $&low"
-let vbe__rc_cas1 = v(xdut.xbias.xbg.nb_fc) - v(xdut.xbias.xbg.ec_cas1)
-let low = vecmin(vbe__rc_cas1)
+echo "vbe_min_v_r_cb = $&low"
+let vbe_rc_cb1 = v(xdut.xbias.xbg.nb_fc) - v(xdut.xbias.xbg.ec_cb1)
+let low = vecmin(vbe_rc_cb1)
 echo "vbe_min_v = $&low"
-echo "vbe_min_v__rc_cas1 = $&low"
-let vbe__rc_cas2 = v(xdut.xbias.xbg.nb_fc) - v(xdut.xbias.xbg.ec_cas2)
-let low = vecmin(vbe__rc_cas2)
+echo "vbe_min_v_rc_cb1 = $&low"
+let vbe_rc_cb2 = v(xdut.xbias.xbg.nb_fc) - v(xdut.xbias.xbg.ec_cb2)
+let low = vecmin(vbe_rc_cb2)
 echo "vbe_min_v = $&low"
-echo "vbe_min_v__rc_cas2 = $&low"
-let vbe__r_cb = v(xdut.xbias.xbg.nbias) - v(xdut.xbias.xbg.e_r_cb)
-let low = vecmin(vbe__r_cb)
+echo "vbe_min_v_rc_cb2 = $&low"
+let vbe_rc_cb3 = v(xdut.xbias.xbg.nb_fc) - v(xdut.xbias.xbg.ec_cb3)
+let low = vecmin(vbe_rc_cb3)
 echo "vbe_min_v = $&low"
-echo "vbe_min_v__r_cb = $&low"
-let vbe__rc_cb1 = v(xdut.xbias.xbg.nb_fc) - v(xdut.xbias.xbg.ec_cb1)
-let low = vecmin(vbe__rc_cb1)
+echo "vbe_min_v_rc_cb3 = $&low"
+let vbe_rc_cb4 = v(xdut.xbias.xbg.nb_fc) - v(xdut.xbias.xbg.ec_cb4)
+let low = vecmin(vbe_rc_cb4)
 echo "vbe_min_v = $&low"
-echo "vbe_min_v__rc_cb1 = $&low"
-let vbe__rc_cb2 = v(xdut.xbias.xbg.nb_fc) - v(xdut.xbias.xbg.ec_cb2)
-let low = vecmin(vbe__rc_cb2)
+echo "vbe_min_v_rc_cb4 = $&low"
+let vbe_bc1 = v(xdut.xbias.xbg.k_bc) - v(xdut.xbias.xbg.y_bc)
+let low = vecmin(vbe_bc1)
 echo "vbe_min_v = $&low"
-echo "vbe_min_v__rc_cb2 = $&low"
-let vbe__rc_cb3 = v(xdut.xbias.xbg.nb_fc) - v(xdut.xbias.xbg.ec_cb3)
-let low = vecmin(vbe__rc_cb3)
+echo "vbe_min_v_bc1 = $&low"
+let vbe_bc2 = v(xdut.xbias.xbg.y_bc) - v(xdut.xbias.xbg.z_bc)
+let low = vecmin(vbe_bc2)
 echo "vbe_min_v = $&low"
-echo "vbe_min_v__rc_cb3 = $&low"
-let vbe__rc_cb4 = v(xdut.xbias.xbg.nb_fc) - v(xdut.xbias.xbg.ec_cb4)
-let low = vecmin(vbe__rc_cb4)
+echo "vbe_min_v_bc2 = $&low"
+let vbe_r_bc = v(xdut.xbias.xbg.nbias) - v(xdut.xbias.xbg.e_r_bc)
+let low = vecmin(vbe_r_bc)
 echo "vbe_min_v = $&low"
-echo "vbe_min_v__rc_cb4 = $&low"
-let vbe__bc1 = v(xdut.xbias.xbg.k_bc) - v(xdut.xbias.xbg.y_bc)
-let low = vecmin(vbe__bc1)
+echo "vbe_min_v_r_bc = $&low"
+let vbe_bcc1a = v(xdut.xbias.xbg.kc_bc) - v(xdut.xbias.xbg.yc_bc)
+let low = vecmin(vbe_bcc1a)
 echo "vbe_min_v = $&low"
-echo "vbe_min_v__bc1 = $&low"
-let vbe__bc2 = v(xdut.xbias.xbg.y_bc) - v(xdut.xbias.xbg.z_bc)
-let low = vecmin(vbe__bc2)
+echo "vbe_min_v_bcc1a = $&low"
+let vbe_bcc1b = v(xdut.xbias.xbg.kc_bc) - v(xdut.xbias.xbg.yc_bc)
+let low = vecmin(vbe_bcc1b)
 echo "vbe_min_v = $&low"
-echo "vbe_min_v__bc2 = $&low"
-let vbe__r_bc = v(xdut.xbias.xbg.nbias) - v(xdut.xbias.xbg.e_r_bc)
-let low = vecmin(vbe__r_bc)
+echo "vbe_min_v_bcc1b = $&low"
+let vbe_bcc2a = v(xdut.xbias.xbg.yc_bc) - v(xdut.xbias.xbg.zc_bc)
+let low = vecmin(vbe_bcc2a)
 echo "vbe_min_v = $&low"
-echo "vbe_min_v__r_bc = $&low"
-let vbe__bcc1a = v(xdut.xbias.xbg.kc_bc) - v(xdut.xbias.xbg.yc_bc)
-let low = vecmin(vbe__bcc1a)
+echo "vbe_min_v_bcc2a = $&low"
+let vbe_bcc2b = v(xdut.xbias.xbg.yc_bc) - v(xdut.xbias.xbg.zc_bc)
+let low = vecmin(vbe_bcc2b)
 echo "vbe_min_v = $&low"
-echo "vbe_min_v__bcc1a = $&low"
-let vbe__bcc2a = v(xdut.xbias.xbg.yc_bc) - v(xdut.xbias.xbg.zc_bc)
-let low = vecmin(vbe__bcc2a)
+echo "vbe_min_v_bcc2b = $&low"
+let vbe_rc_bc1 = v(xdut.xbias.xbg.nb_fc) - v(xdut.xbias.xbg.ec_bc1)
+let low = vecmin(vbe_rc_bc1)
 echo "vbe_min_v = $&low"
-echo "vbe_min_v__bcc2a = $&low"
-let vbe__rc_bc1 = v(xdut.xbias.xbg.nb_fc) - v(xdut.xbias.xbg.ec_bc1)
-let low = vecmin(vbe__rc_bc1)
+echo "vbe_min_v_rc_bc1 = $&low"
+let vbe_rc_bc2 = v(xdut.xbias.xbg.nb_fc) - v(xdut.xbias.xbg.ec_bc2)
+let low = vecmin(vbe_rc_bc2)
 echo "vbe_min_v = $&low"
-echo "vbe_min_v__rc_bc1 = $&low"
-let vbe__rc_bc2 = v(xdut.xbias.xbg.nb_fc) - v(xdut.xbias.xbg.ec_bc2)
-let low = vecmin(vbe__rc_bc2)
-echo "vbe_min_v = $&low"
-echo "vbe_min_v__rc_bc2 = $&low"
+echo "vbe_min_v_rc_bc2 = $&low"
 .endc
 .end

@@ -1,5 +1,5 @@
 * Korwa Vtune: trimmed PMOS follower beside vb_cb.
-.subckt vtune_dac vcc gnd trim0 trim1 trim2 trim3 trim4 pd_n pd_v nfc_v gf_cb kc_cb vtune
+.subckt vtune_dac vcc gnd trim0 trim1 trim2 trim3 trim4 pd_n en_v pd_v nfc_v gf_cb vtune
 
 * FOLLOWER
 * Same device and filtered gate as the vb_cb follower, so noise and drift common to both bases
@@ -23,21 +23,23 @@ xm_sw3 s4 ts3 s5 vcc sg13_hv_pmos w=20u l=0.45u ng=4 as=5.3p ad=3.8p ps=32u pd=2
 xm_sw4 s5 ts4 vtune vcc sg13_hv_pmos w=20u l=0.45u ng=4 as=5.3p ad=3.8p ps=32u pd=21u
 
 * STATIC TRIM LEVEL SHIFTERS
-* The pull-ups hang from a rail that is cut in power-down, so a set bit draws nothing then.
-xm_rail_t rail_t pd_v vcc vcc sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xr_pu0 rail_t ts0 gnd rhigh w=0.5u l=300u b=0
-xr_pu1 rail_t ts1 gnd rhigh w=0.5u l=300u b=0
-xr_pu2 rail_t ts2 gnd rhigh w=0.5u l=300u b=0
-xr_pu3 rail_t ts3 gnd rhigh w=0.5u l=300u b=0
-xr_pu4 rail_t ts4 gnd rhigh w=0.5u l=300u b=0
-xm_tn0 ts0 trim0 gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xm_tn1 ts1 trim1 gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xm_tn2 ts2 trim2 gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xm_tn3 ts3 trim3 gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xm_tn4 ts4 trim4 gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* Gates of cleared bits sit at vcc through the pull-ups all the time; a set bit pulls its gate
+* down only while enabled, so power-down draws nothing and wake-up waits on no megohm edge.
+xr_pu0 vcc ts0 gnd rhigh w=0.5u l=300u b=0
+xr_pu1 vcc ts1 gnd rhigh w=0.5u l=300u b=0
+xr_pu2 vcc ts2 gnd rhigh w=0.5u l=300u b=0
+xr_pu3 vcc ts3 gnd rhigh w=0.5u l=300u b=0
+xr_pu4 vcc ts4 gnd rhigh w=0.5u l=300u b=0
+xm_ten tsrc en_v gnd gnd sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xm_tn0 ts0 trim0 tsrc gnd sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xm_tn1 ts1 trim1 tsrc gnd sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xm_tn2 ts2 trim2 tsrc gnd sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xm_tn3 ts3 trim3 tsrc gnd sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xm_tn4 ts4 trim4 tsrc gnd sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * FAST CHARGE AND POWER-DOWN
-xm_o_t kc_cb nfc_v vtune vcc sg13_hv_pmos w=20u l=0.45u ng=4 as=5.3p ad=3.8p ps=32u pd=21u
+xm_o_t o_t nfc_v vcc vcc sg13_hv_pmos w=20u l=0.45u ng=4 as=5.3p ad=3.8p ps=32u pd=21u
+xr_o_t o_t vtune gnd rppd w=4u l=30u b=0
 xm_d_t vtune pd_n gnd gnd sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 Cw_vtune vtune gnd 20f
 .ends vtune_dac
