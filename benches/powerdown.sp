@@ -26,10 +26,10 @@ rload rf_out 0 50
 
 .control
 set num_threads=1
-tran 0.25p 20n 0 0.25p
+tran 0.25p 36n 0 0.25p
 
 * CURRENT OVER 200 WHOLE INPUT PERIODS AT THE END OF THE RECORD
-let t_end = 20n
+let t_end = 36n
 let t_begin = t_end - 200/19.625e9
 meas tran ivcc avg i(vvcc) from=$&t_begin to=$&t_end
 meas tran ivddd avg i(vvddd) from=$&t_begin to=$&t_end

@@ -9,10 +9,11 @@ xr_ref e_ref gnd gnd rppd w=2u l=15.3u b=0
 * beta helper, so the rail comes up from iref alone within a nanosecond of the enable edge
 xq_help vcc iref nbias gnd npn13G2 Nx=1
 xr_bleed nbias gnd gnd rppd w=1u l=171u b=0
-xm_rail_off nbias pd_n gnd gnd sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* the rail falls ahead of iref, so the helper's emitter junction never sees much reverse bias
+xm_rail_off nbias pd_n gnd gnd sg13_hv_nmos w=8u l=0.45u ng=2 as=2.7p ad=1.5p ps=17u pd=9u
 * Without this the helper and the saturated reference hold each other on in power-down:
 * the reference's forward collector junction lifts iref, and the helper lifts the rail.
-xm_iref_off iref pd_n gnd gnd sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xm_iref_off iref pd_n gnd gnd sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 Cw_nbias nbias gnd 20f
 
 * FAST-CHARGE RAIL
@@ -56,7 +57,7 @@ xm_sense_pu s_ce en_v vcc vcc sg13_hv_pmos w=0.5u l=4u ng=1 as=0.17p ad=0.17p ps
 xm_d1_ce vb_ce s_ce x_ce gnd sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xm_d2_ce x_ce pd_n gnd gnd sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 * the follower's gate is grounded in power-down, so the follower cannot hold the base up
-xm_gd_ce gf_ce pd_n gnd gnd sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xm_gd_ce gf_ce pd_n gnd gnd sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 Cw_g_ce g_ce gnd 10f
 Cw_vb_ce vb_ce gnd 20f
 
@@ -73,7 +74,7 @@ xm_f_buf vcc gf_buf vb_buf gnd sg13_hv_nmos w=40u l=1u ng=4 as=10.6p ad=7.6p ps=
 xq_s_buf vb_buf nbias e_s_buf gnd npn13G2 Nx=4
 xr_s_buf e_s_buf gnd gnd rppd w=4u l=15.3u b=0
 xm_d_buf vb_buf pd_n gnd gnd sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xm_gd_buf gf_buf pd_n gnd gnd sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xm_gd_buf gf_buf pd_n gnd gnd sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 Cw_g_buf g_buf gnd 10f
 
 * VB_CAS

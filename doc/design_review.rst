@@ -60,7 +60,10 @@ gives the failing case, its severity, the fix, and the test or run that covers i
      - moderate
      - Vtune and vb_cb share one filtered gate, and the trim sets the vtune follower's current
        through a five-segment string; a fixed MIM on e4 compensates the balun.
-     - ``make trim``: the complex 2f0 residual at quad and the emitter 2f0 phase for every code.
+     - ``make trim``: the complex 2f0 residual at quad and the emitter 2f0 phase for every code
+       (recorded in ``doc/trim_search.txt``). The locus passes within 1 mV of zero at code 18,
+       but the phase moves only -5.1 degrees down to code 0 and +10.5 degrees up to code 31, so
+       the authority either way is still open.
    * - R8
      - ready at a fixed count can rise before 4f0 has settled, and the enable phase moves it.
      - moderate

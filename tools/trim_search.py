@@ -11,11 +11,11 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
-from measure import harmonics, read_wrdata, rejection_dbc  # noqa: E402
+from measure import harmonics, read_wrdata, rejection_dbc, wrap_degrees  # noqa: E402
 
 PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
 F_IN = 19.625e9
-T_STOP = 12e-9
+T_STOP = 5e-9
 PERIODS = 32
 CODES = range(32)
 
@@ -36,7 +36,7 @@ HEADER = f"""Korwa trim search, code {{code}}
 """
 
 # Emitter currents through the secondary halves, read as the drop across each half's loss resistor
-HALVES = ["v(xdut.xrf.xsb.n_s1)", "v(xdut.xrf.ctr)", "v(xdut.xrf.xsb.n_s2)"]
+HALVES = ["v(xdut.xrf.xsb.n_s1)", "v(xdut.ctr)", "v(xdut.xrf.xsb.n_s2)"]
 
 SPICEINIT = f"""set num_threads=1
 set ng_nomodcheck
@@ -114,8 +114,10 @@ def main():
     centre = best["split_deg"]
     print(f"# least 2f0 residual at code {best['code']}, {best['code']} codes from the bottom end and "
           f"{CODES[-1] - best['code']} from the top end")
-    print(f"# emitter 2f0 phase span about the chosen code: {rows[0]['split_deg'] - centre:+.2f} deg at code 0, "
-          f"{rows[-1]['split_deg'] - centre:+.2f} deg at code {CODES[-1]}")
+    low = float(wrap_degrees(rows[0]["split_deg"] - centre))
+    high = float(wrap_degrees(rows[-1]["split_deg"] - centre))
+    print(f"# emitter 2f0 phase span about the chosen code: {low:+.2f} deg at code 0, "
+          f"{high:+.2f} deg at code {CODES[-1]}")
 
 
 if __name__ == "__main__":
