@@ -64,7 +64,14 @@ Cw_vb_ce vb_ce gnd 20f
 * VB_BUF
 * Q6 (Nx=6, 6 ohm) at 6 mA idle against an Nx=2 pair at 200 uA over 580 ohm of rsil; the
 * resistor's positive TC tracks the PTAT density offset between the two
-xr_p_buf vr g_buf gnd rppd w=2u l=36u b=0
+* fed from a mirror, since through a resistor from vcc Q6 ran at 1.2 mA at slow and 11 mA at fast
+xm_pm_buf pm_buf pm_buf vcc vcc sg13_hv_pmos w=64u l=1u ng=8 as=14.5p ad=13.6p ps=80u pd=72u
+xq_pm_buf1 pm_buf nbias e_pm_buf1 gnd npn13G2 Nx=4
+xr_pm_buf1 e_pm_buf1 gnd gnd rppd w=4u l=15.3u b=0
+xq_pm_buf2 pm_buf nbias e_pm_buf2 gnd npn13G2 Nx=4
+xr_pm_buf2 e_pm_buf2 gnd gnd rppd w=4u l=15.3u b=0
+xm_pm_buf_off pm_buf en_v vcc vcc sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xm_p_buf g_buf pm_buf vcc vcc sg13_hv_pmos w=64u l=1u ng=8 as=14.5p ad=13.6p ps=80u pd=72u
 xm_r_buf g_buf g_buf j_buf gnd sg13_hv_nmos w=80u l=1u ng=8 as=18p ad=17p ps=100u pd=95u
 xq_r_buf j_buf j_buf e_buf gnd npn13G2 Nx=2
 xr_e_buf e_buf gnd gnd rsil w=2u l=165u b=0
