@@ -18,8 +18,10 @@ fix, and the figures that the plan asked the first runs to record. Runs named he
   only its follower. The bias line carried a 4f0 swing of 70 mV and 4f0 fell by 4 dB against a
   run with ideal bias. A 1 pF MIM now grounds the cold end of the inductor.
 - **Balun sign.** With the e5 half of the series balun wound the wrong way, 4f0 rose by 3 dB
-  and 2f0 rejection fell to 15 dBc (ideal-bias run), so the swapped sign is caught by the
-  rejection row, not by the output-power rows. The planted fault targets that row.
+  and 2f0 rejection fell to 15 dBc (ideal-bias run), so the swapped sign is caught by a
+  rejection row, not by the output-power rows. The specification's rejection rows still miss at
+  slow_hot and in one mismatch sample, so the planted fault is aimed at the project's row on the
+  plan's 26 dBc rejection budget at the trim point (typical, 78.5 GHz).
 
 ## Bias, Vtune and power-down
 
@@ -65,6 +67,16 @@ fix, and the figures that the plan asked the first runs to record. Runs named he
   its current through the five-segment string. A common-mode error on the pair moves neither
   4f0 nor 2f0 rejection (ideal-bias sweep), so a fast-charge error on that filter is harmless.
 
+## Thermal settling and run lengths
+
+- A 27 ns run with ideal bias at typical gave 4f0 in 16-period windows of -3.15 dBm at 2 ns,
+  -3.18 dBm at 4 ns and -3.29 dBm at 27 ns, with the phase 3 degrees apart between 4 ns and
+  27 ns. A 4 ns window would have been 0.1 dB and 3 degrees off.
+- Waiting for two successive windows to agree within 0.1 dB and 1 degree is the cheaper of the
+  two rules: the harmonic records stop at 8 ns instead of 27 ns, and the last two windows have
+  agreed within 0.024 dB and 0.06 degrees at every corner (project rows
+  `thermal_settling_power` and `thermal_settling_phase`).
+
 ## Sequencer and benches
 
 - **One Icarus co-simulation a process.** A second `d_cosim` instance in one ngspice process
@@ -89,6 +101,19 @@ fix, and the figures that the plan asked the first runs to record. Runs named he
   plan's estimate. Runs of 3 ns at 78.5 GHz split the loss: the wcs HBT alone costs 6.4 dB, 125 C
   alone 4.4 dB, the MIM corner nothing. 2f0 at the CB emitters falls by only 1.3 dB while 4f0 at
   quad falls by 9.7 dB, so the CB doubler's conversion is what is lost. Feeding 1.4 mA into ctr
-  from VCC gained 1 dB; bleeding 2.5 mA from ctr to ground cost 2 to 3 dB. The buffer's bias also
-  falls at 2.7 V (1.5 mA in Q6 at slow against 5.2 mA at typical), because its reference is fed
-  through a resistor from VCC. Both stay open.
+  from VCC gained 1 dB; bleeding 2.5 mA from ctr to ground cost 2 to 3 dB, so the CB pair wants
+  a larger emitter swing, not more current. That part stays open.
+- **Buffer bias over supply.** The vb_buf reference was fed through a resistor from VCC, so its
+  current followed the 0.5 to 1.1 V left above the reference. Q6 idled at 1.2 mA at slow, 4.7 mA
+  at typical and 11.5 mA at fast. A PMOS mirror from the npn rail now feeds it: Q6 idles at 4.6,
+  5.6, 7.5 and 6.9 mA at slow, typical, slow_hot and fast, and 4f0 in 3 ns runs at 78.5 GHz rose
+  from -14.6 to -7.0 dBm at slow and from -19.3 to -15.0 dBm at slow_hot.
+
+## CPU time
+
+The whole `signoff run signoff/korwa.toml` on 8 cores took 19 min of wall time and 125 min of
+CPU (run of the configuration before the last noise changes): 15 min for the specification's
+rows and 4 min for the two planted faults. A harmonics run (8 ns) takes 1 to 2 min, a wake-up
+corner about 9 min (its three decks run side by side), a power-down corner about 11 min (36 ns),
+and the noise and operating-point benches under a minute. On 2 cores the same run needs about
+65 min of wall time, inside the plan's 110 min.
