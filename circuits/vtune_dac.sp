@@ -15,7 +15,8 @@ xr_seg1 s2 s3 gnd rppd w=4u l=4u b=0
 xr_seg2 s3 s4 gnd rppd w=4u l=8u b=0
 xr_seg3 s4 s5 gnd rppd w=4u l=16u b=0
 xr_seg4 s5 vtune gnd rppd w=4u l=32u b=0
-* switches wide enough that a shorted segment keeps under a tenth of the LSB
+* A shorted segment keeps part of its resistance through the switch, so the steps are uneven
+* but still rise with the code.
 xm_sw0 s1 ts0 s2 vcc sg13_hv_pmos w=20u l=0.45u ng=4 as=5.3p ad=3.8p ps=32u pd=21u
 xm_sw1 s2 ts1 s3 vcc sg13_hv_pmos w=20u l=0.45u ng=4 as=5.3p ad=3.8p ps=32u pd=21u
 xm_sw2 s3 ts2 s4 vcc sg13_hv_pmos w=20u l=0.45u ng=4 as=5.3p ad=3.8p ps=32u pd=21u

@@ -29,8 +29,9 @@ the output. A bias generator with a trimmed Vtune, power-down switches with fast
 | korwa | `circuits/korwa.sp` | top level wiring |
 | wake_sequencer | `rtl/wake_sequencer.sv` | SystemVerilog sequencer, 400 MHz |
 
-Inductors are lumped models with Q = 12 at the centre of their own band. Every transistor,
-resistor and capacitor of the blocks is a device of the IHP SG13G2 kit.
+Inductors and baluns are lumped models with Q = 12 at the centre of their own band. Every
+transistor, resistor and capacitor of the blocks is a device of the IHP SG13G2 kit; plain
+capacitors appear only as marked wire-load estimates and inside the inductor and balun models.
 
 ## Ports
 
@@ -48,7 +49,38 @@ resistor and capacitor of the blocks is a device of the IHP SG13G2 kit.
 
 ## Results
 
-RESULTS_TABLE
+The table is signoff's own (`build/signoff/korwa/spec/table.md`) from `signoff run
+signoff/korwa.toml` on the schematic netlists, every block as transistors, at the four corners
+of the specification (typical, slow, slow_hot, fast). That run ended `SIGNOFF OPEN`: the rows
+that miss are on the pending list with their reasons. The specification's rows come first; the
+project's own rows start at the ready row.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| 4f0 output into 50 ohms at 76, 78.5 and 81 GHz, extracted core | at least -8 | -17.474 | dBm | slow_hot fin=19e9 | -17.474 | -2.1045 | missed on the schematic |
+| f0, 2f0, 3f0 and 5f0 each below 4f0, extracted core | at least 20 | 15.261 | dBc | slow_hot fin=20.25e9 | 15.261 | 88.414 | missed on the schematic |
+| f0, 2f0, 3f0 and 5f0 each below 4f0 at 78.5 GHz, under mismatch | at least 20 | 19.946 | dBc | typical fin=19.625e9 sample 4 | 19.946 | 70.144 | missed on the schematic |
+| DC power from every supply, driven, at 78.5 GHz | at most 60 | 46.23 | mW | typical fin=19.625e9 | 46.23 | 46.23 | met on the schematic |
+| VCC current in power-down, drive on, reference current off | at most 5 | 4.6293 | uA | fast | 4.6293 | 4.6293 | met on the schematic |
+| from enable until 4f0 stays within 1 dB and 10 degrees of an always-on run, with the sequencer | at most 20 | 15.287 | ns | slow | 13.248 | 15.287 | met on the schematic |
+| whole macro with the sequencer, woken from power-down, 4f0 at 78.5 GHz | at least -8 | -4.6518 | dBm | typical | -4.6518 | -4.6171 | met on the schematic |
+| whole macro with the sequencer, woken from power-down, 4f0 at 78.5 GHz | at least -8 | -16.025 | dBm | slow_hot | -16.025 | -3.9524 | missed on the schematic |
+| spot noise at 1 MHz at each bias and Vtune node | at most 15 | 14.677 | nV/rtHz | fast | 4.111 | 14.677 | met on the schematic |
+| Verilog-A model against the extracted transistors, 4f0 output at 78.5 GHz | at most 1 |  | dB |  |  |  | not measured |
+| self-checking bench of the wake-up sequencer in Icarus | at most 0 |  |  |  |  |  | not measured |
+| outputs that are unknown after reset in Icarus | at most 0 |  |  |  |  |  | not measured |
+| violations after detailed routing in the stock OpenROAD flow | at most 0 |  |  |  |  |  | not measured |
+| setup slack at the slow and fast library corners with 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| hold slack at the slow and fast library corners with 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| 4f0 output power over DC power at 78.5 GHz | at least 0.5 | 0.83465 | % | typical fin=19.625e9 | 0.83465 | 0.83465 | met on the schematic (stretch) |
+| added phase noise at 1 MHz offset, estimated from bias-node noise | at most -150 |  | dBc/Hz |  |  |  | not measured (stretch) |
+| ready rises no earlier than 4f0 has settled, for both enable phases | at least 0 | 4.8512 | ns | slow | 4.8512 | 7.8839 | met on the schematic |
+| f0, 2f0, 3f0 and 5f0 each at least 26 dBc below 4f0 where the trim code is chosen | at least 26 | 30.841 | dBc | typical fin=19.625e9 | 30.841 | 67.387 | met on the schematic |
+| 4f0 power of the last two harmonic windows agree, so the stack has settled thermally | at most 0.1 | 0.02309 | dB | slow_hot fin=19.625e9 | 0.0012342 | 0.02309 | met on the schematic |
+| 4f0 phase of the last two harmonic windows agree | at most 1 | 0.071134 | deg | fast fin=19.625e9 | 0.01607 | 0.071134 | met on the schematic |
+| each bias driver's headroom to both rails | at least 0.3 | 0.39306 | V | fast | 0.39306 | 1.4879 | met on the schematic |
+| DC collector-emitter voltage of every npn | at most 1.5 | 1.4573 | V | fast | 0.50427 | 1.4573 | met on the schematic |
+| most negative base-emitter voltage of every npn over the power-down edge and hold | at least -0.5 | -0.48871 | V | slow_hot | -0.48871 | 0.68885 | met on the schematic |
 
 ## Running it
 

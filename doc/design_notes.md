@@ -111,9 +111,8 @@ fix, and the figures that the plan asked the first runs to record. Runs named he
 
 ## CPU time
 
-The whole `signoff run signoff/korwa.toml` on 8 cores took 19 min of wall time and 125 min of
-CPU (run of the configuration before the last noise changes): 15 min for the specification's
-rows and 4 min for the two planted faults. A harmonics run (8 ns) takes 1 to 2 min, a wake-up
+The whole `signoff run signoff/korwa.toml` on 8 cores took 17 min of wall time and 117 min of
+CPU: 16 min for the specification's rows and 2 min for the two planted faults. A harmonics run (8 ns) takes 1 to 2 min, a wake-up
 corner about 9 min (its three decks run side by side), a power-down corner about 11 min (36 ns),
 and the noise and operating-point benches under a minute. On 2 cores the same run needs about
-65 min of wall time, inside the plan's 110 min.
+60 min of wall time, inside the plan's 110 min.
