@@ -2,7 +2,8 @@
 .subckt output_buffer b6 vb_bcas c7 bcas gnd
 
 * COMMON EMITTER
-* Nx=6 at 7 mA sits at peak-fT density; 6 ohm of degeneration sets the bias against the reference
+* Nx=6 at 6 to 7 mA sits near peak-fT density; 6 ohm of degeneration sets the bias against the
+* reference in bias_gen
 xq6 bcas b6 e6 gnd npn13G2 Nx=6
 xr_e6 e6 gnd gnd rsil w=6u l=4u b=0
 xc_e6 e6 gnd cap_cmim w=32u l=32u

@@ -2,7 +2,7 @@
 .subckt stack_core b1 b2 vb_cas mid e4 e5 vb_cb vtune quad gnd
 
 * CE PUSH-PUSH PAIR, CLASS C
-* four Nx=1 units a side, idling near 0.25 mA each at vb_ce
+* four Nx=1 units a side, idling near 0.1 mA each at vb_ce
 * Units are separate instances, not one Nx=4 device, so their area errors average: the pair's
 * imbalance leaks f0 into mid, where the CB pair mixes it into 3f0 and 5f0.
 xq1a cas_e b1 gnd gnd npn13G2 Nx=1
