@@ -68,6 +68,14 @@ let vbe_s_ce = v(xdut.xbias.xbg.nbias) - v(xdut.xbias.xbg.e_s_ce)
 let low = vecmin(vbe_s_ce)
 echo "vbe_min_v = $&low"
 echo "vbe_min_v_s_ce = $&low"
+let vbe_pm_buf1 = v(xdut.xbias.xbg.nbias) - v(xdut.xbias.xbg.e_pm_buf1)
+let low = vecmin(vbe_pm_buf1)
+echo "vbe_min_v = $&low"
+echo "vbe_min_v_pm_buf1 = $&low"
+let vbe_pm_buf2 = v(xdut.xbias.xbg.nbias) - v(xdut.xbias.xbg.e_pm_buf2)
+let low = vecmin(vbe_pm_buf2)
+echo "vbe_min_v = $&low"
+echo "vbe_min_v_pm_buf2 = $&low"
 let vbe_r_buf = v(xdut.xbias.xbg.j_buf) - v(xdut.xbias.xbg.e_buf)
 let low = vecmin(vbe_r_buf)
 echo "vbe_min_v = $&low"
@@ -84,14 +92,11 @@ let vbe_r_cas = v(xdut.xbias.xbg.nbias) - v(xdut.xbias.xbg.e_r_cas)
 let low = vecmin(vbe_r_cas)
 echo "vbe_min_v = $&low"
 echo "vbe_min_v_r_cas = $&low"
+* parallel units share their node pair, so one line stands for all of them
 let vbe_jc_cas1 = v(xdut.xbias.xbg.jc_cas)
 let low = vecmin(vbe_jc_cas1)
 echo "vbe_min_v = $&low"
 echo "vbe_min_v_jc_cas1 = $&low"
-let vbe_jc_cas2 = v(xdut.xbias.xbg.jc_cas)
-let low = vecmin(vbe_jc_cas2)
-echo "vbe_min_v = $&low"
-echo "vbe_min_v_jc_cas2 = $&low"
 let vbe_rc_cas1 = v(xdut.xbias.xbg.nb_fc) - v(xdut.xbias.xbg.ec_cas1)
 let low = vecmin(vbe_rc_cas1)
 echo "vbe_min_v = $&low"
@@ -136,18 +141,10 @@ let vbe_bcc1a = v(xdut.xbias.xbg.kc_bc) - v(xdut.xbias.xbg.yc_bc)
 let low = vecmin(vbe_bcc1a)
 echo "vbe_min_v = $&low"
 echo "vbe_min_v_bcc1a = $&low"
-let vbe_bcc1b = v(xdut.xbias.xbg.kc_bc) - v(xdut.xbias.xbg.yc_bc)
-let low = vecmin(vbe_bcc1b)
-echo "vbe_min_v = $&low"
-echo "vbe_min_v_bcc1b = $&low"
 let vbe_bcc2a = v(xdut.xbias.xbg.yc_bc) - v(xdut.xbias.xbg.zc_bc)
 let low = vecmin(vbe_bcc2a)
 echo "vbe_min_v = $&low"
 echo "vbe_min_v_bcc2a = $&low"
-let vbe_bcc2b = v(xdut.xbias.xbg.yc_bc) - v(xdut.xbias.xbg.zc_bc)
-let low = vecmin(vbe_bcc2b)
-echo "vbe_min_v = $&low"
-echo "vbe_min_v_bcc2b = $&low"
 let vbe_rc_bc1 = v(xdut.xbias.xbg.nb_fc) - v(xdut.xbias.xbg.ec_bc1)
 let low = vecmin(vbe_rc_bc1)
 echo "vbe_min_v = $&low"
