@@ -1,10 +1,13 @@
 # Korwa build, simulation and test targets
 
 PYTHON ?= python3
+# the Python that has the klayout module (the machine's PYTHON_EXE where it is set)
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CONFIG := signoff/korwa.toml
 CORNER ?= typical
+BENCH ?= harmonics
 
-.PHONY: all build sim wakeup test trim signoff check clean
+.PHONY: all build sim bench wakeup test trim signoff layout layout-png check clean
 
 all: build
 
@@ -14,8 +17,13 @@ build/wake_sequencer.vvp: rtl/wake_sequencer.sv
 	mkdir -p build
 	iverilog -g2012 -o $@ $<
 
-sim: build
-	signoff sim $(CONFIG) harmonics --corner $(CORNER)
+# one run at typical, 78.5 GHz and 0 dBm: spectrum, DC power and build/sim/output.png
+sim:
+	$(PYTHON) tools/sim.py
+
+# one bench at one corner through signoff, while designing
+bench: build
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 wakeup: build
 	signoff sim $(CONFIG) wakeup --corner $(CORNER)
@@ -29,8 +37,18 @@ trim: build
 signoff: build
 	signoff run $(CONFIG)
 
-# everything CI runs: build, unit tests, then every sign-off configuration
-check: build test
+# the drawn stacked doubler core, and its picture for the datasheet
+layout: build/gds/stack_core.gds
+
+build/gds/stack_core.gds: layout/stack_core.py
+	mkdir -p build/gds
+	$(KLAYOUT_PYTHON) layout/stack_core.py $@
+
+layout-png: layout
+	$(KLAYOUT_PYTHON) layout/plot_core.py build/gds/stack_core.gds doc/stack_core.png
+
+# everything CI runs: build, unit tests, the drawn core, then every sign-off configuration
+check: build test layout
 	for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \
 	  signoff run $$config || exit 1; \

@@ -32,11 +32,4 @@ xq5d quad vtune e5 gnd npn13G2 Nx=1
 xc_cb vb_cb gnd cap_cmim w=26u l=26u
 xc_tune vtune gnd cap_cmim w=26u l=26u
 
-* WIRE LOADS
-* estimates, removed when the core is drawn
-Cw_cas_e cas_e gnd 4f
-Cw_mid mid gnd 4f
-Cw_quad quad gnd 5f
-Cw_e4 e4 gnd 3f
-Cw_e5 e5 gnd 3f
 .ends stack_core

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Vtune trim search at typical and 27 C: the complex 2f0 residual at quad for every code."""
+"""Vtune trim search at typical and 27 C: 4f0, output rejection and the emitter 2f0 phase for every code."""
 import concurrent.futures
 import os
 import re
@@ -15,12 +15,13 @@ from measure import harmonics, read_wrdata, rejection_dbc, wrap_degrees  # noqa:
 
 PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
 F_IN = 19.625e9
-T_STOP = 5e-9
+T_STOP = 6e-9
 PERIODS = 32
 CODES = range(32)
+# codes within this much of the strongest 4f0 are candidates
+P4_FLOOR_DB = 1.0
 
-HEADER = f"""Korwa trim search, code {{code}}
-.lib {PDK}/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
+TYPICAL = f""".lib {PDK}/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
 .lib {PDK}/libs.tech/ngspice/models/cornerMOShv.lib mos_tt
 .lib {PDK}/libs.tech/ngspice/models/cornerRES.lib res_typ
 .lib {PDK}/libs.tech/ngspice/models/cornerCAP.lib cap_typ
@@ -36,7 +37,8 @@ HEADER = f"""Korwa trim search, code {{code}}
 """
 
 # Emitter currents through the secondary halves, read as the drop across each half's loss resistor
-HALVES = ["v(xdut.xrf.xsb.n_s1)", "v(xdut.ctr)", "v(xdut.xrf.xsb.n_s2)"]
+# (R_s1 from n_s1 to ctr, R_s2 from n_s2 to e5)
+HALVES = ["v(xdut.xrf.xsb.n_s1)", "v(xdut.ctr)", "v(xdut.xrf.xsb.n_s2)", "v(xdut.xrf.e5)"]
 
 SPICEINIT = f"""set num_threads=1
 set ng_nomodcheck
@@ -49,39 +51,62 @@ osdi {PDK}/libs.tech/ngspice/osdi/mosvar.osdi
 """
 
 
-def deck(code):
-    bench = (ROOT / "benches/harmonics.sp").read_text()
-    body = bench.split("\n", 1)[1].split(".control")[0].replace("$ROOT", str(ROOT))
-    return HEADER.format(code=code) + body + f"""
+def chosen_code():
+    """The code that the benches use, from benches/include/trim.inc."""
+    text = (ROOT / "benches/include/trim.inc").read_text()
+    match = re.search(r"^\.param trim_code=(\d+)", text, re.M)
+    if not match:
+        raise RuntimeError("benches/include/trim.inc sets no trim_code")
+    return int(match.group(1))
+
+
+def harmonics_bench(control=True):
+    """The harmonics bench without its title and .end, its body pasted in, with or without its .control."""
+    bench = (ROOT / "benches/harmonics.sp").read_text().split("\n", 1)[1]
+    body = (ROOT / "benches/include/harmonics.inc").read_text()
+    if not control:
+        body = body.split(".control")[0]
+    bench = bench.replace(".include $ROOT/benches/include/harmonics.inc", body)
+    bench = bench.rsplit(".end", 1)[0]
+    return bench.replace("$ROOT", str(ROOT))
+
+
+def deck(code, prelude):
+    body = harmonics_bench(control=False)
+    probes = f"v(rf_out) v(src) v(xdut.xrf.quad) {' '.join(HALVES)} v(xdut.vtune)"
+    return f"""Korwa trim, code {code}
+{prelude}
+{body}
 .param trim_code={code} fin={F_IN}
 .control
 set num_threads=1
-save v(rf_out) v(src) v(xdut.xrf.quad) {' '.join(HALVES)} v(xdut.vtune)
+save {probes}
 tran 0.25p {T_STOP} 0 0.25p
 set wr_singlescale
 set wr_vecnames
-wrdata code.txt v(rf_out) v(src) v(xdut.xrf.quad) {' '.join(HALVES)} v(xdut.vtune)
+wrdata code.txt {probes}
 .endc
 .end
 """
 
 
-def run(code, work):
+def run(code, work, prelude):
     folder = work / f"code_{code:02d}"
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(SPICEINIT)
-    (folder / "code.sp").write_text(deck(code))
+    (folder / "code.sp").write_text(deck(code, prelude))
     with open(folder / "code.log", "w") as log:
         status = subprocess.call(["ngspice", "-b", "code.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-    if status != 0 or not (folder / "code.txt").exists():
+    text = (folder / "code.log").read_text(errors="replace")
+    if status != 0 or "Error" in text or not (folder / "code.txt").exists():
         raise RuntimeError(f"code {code}: ngspice failed, see {folder / 'code.log'}")
     record = read_wrdata(folder / "code.txt")
     start = record.time[-1] - PERIODS / F_IN
     src = harmonics(record.time, record.column("v(src)"), F_IN, start, PERIODS)
     out = harmonics(record.time, record.column("v(rf_out)"), F_IN, start, PERIODS)
     quad = harmonics(record.time, record.column("v(xdut.xrf.quad)"), F_IN, start, PERIODS)
-    tap = record.column(HALVES[1])
-    drops = [record.column(HALVES[0]) - tap, tap - record.column(HALVES[2])]
+    column = [record.column(name) for name in HALVES]
+    drops = [column[0] - column[1], column[2] - column[3]]
     emit = [harmonics(record.time, drop, F_IN, start, PERIODS) for drop in drops]
     # 2f0 residual at quad, referred to twice the input phase
     turn = np.exp(-2j * np.angle(src.phasors[1]))
@@ -100,24 +125,43 @@ def run(code, work):
     }
 
 
+def run_codes(codes, work, prelude, jobs):
+    with concurrent.futures.ThreadPoolExecutor(jobs) as pool:
+        return list(pool.map(lambda c: run(c, work, prelude), codes))
+
+
+def authority(rows, centre):
+    """Emitter 2f0 phase moved from the centre code to each end, positive when the ends lie either side."""
+    by_code = {r["code"]: r for r in rows}
+    low = float(wrap_degrees(by_code[CODES[0]]["split_deg"] - by_code[centre]["split_deg"]))
+    high = float(wrap_degrees(by_code[CODES[-1]]["split_deg"] - by_code[centre]["split_deg"]))
+    sense = np.sign(high - low) or 1.0
+    return -sense * low, sense * high
+
+
+def choose(rows):
+    """Worst output rejection, best first, among codes whose 4f0 lies within the floor."""
+    strongest = max(r["p4"] for r in rows)
+    candidates = [r for r in rows if r["p4"] >= strongest - P4_FLOOR_DB]
+    return max(candidates, key=lambda r: r["rej_min"])
+
+
 def main():
     work = ROOT / "build" / "trim"
-    with concurrent.futures.ThreadPoolExecutor(int(os.environ.get("JOBS", "4"))) as pool:
-        rows = list(pool.map(lambda c: run(c, work), CODES))
+    rows = run_codes(CODES, work, TYPICAL, int(os.environ.get("JOBS", "4")))
     print("# Generated by tools/trim_search.py (make trim): typical corner, 27 C, 0 dBm at 19.625 GHz.")
     print("# code  vtune_V  residual_2f0_mV(re, im)  |res|_mV  emitter_2f0_phase_deg  p4_dBm  rej2f0_dBc  rej_min_dBc")
     for r in rows:
         z = r["residual"] * 1e3
         print(f"{r['code']:5d}  {r['vtune']:.4f}  ({z.real:+8.3f}, {z.imag:+8.3f})  {abs(z):8.3f}  "
               f"{r['split_deg']:+8.2f}  {r['p4']:7.2f}  {r['rej2']:7.2f}  {r['rej_min']:7.2f}")
-    best = min(rows, key=lambda r: abs(r["residual"]))
-    centre = best["split_deg"]
-    print(f"# least 2f0 residual at code {best['code']}, {best['code']} codes from the bottom end and "
+    best = choose(rows)
+    down, up = authority(rows, best["code"])
+    print(f"# chosen code {best['code']}: worst output rejection {best['rej_min']:.2f} dBc among codes with 4f0 "
+          f"within {P4_FLOOR_DB:g} dB of the strongest; {best['code']} codes from the bottom end and "
           f"{CODES[-1] - best['code']} from the top end")
-    low = float(wrap_degrees(rows[0]["split_deg"] - centre))
-    high = float(wrap_degrees(rows[-1]["split_deg"] - centre))
-    print(f"# emitter 2f0 phase span about the chosen code: {low:+.2f} deg at code 0, "
-          f"{high:+.2f} deg at code {CODES[-1]}")
+    print(f"# emitter 2f0 phase moved from the chosen code: {down:.2f} deg down to code 0, "
+          f"{up:.2f} deg up to code {CODES[-1]}")
 
 
 if __name__ == "__main__":
