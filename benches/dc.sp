@@ -40,7 +40,24 @@ foreach level q12 q3 q4 q5 q6 q7
   echo "vce_v = $&vce"
   echo "vce_v_$level = $&vce"
 end
+echo "vce_q12_v = $&vce_q12"
 let ivcc = -i(vvcc)*1e3
 echo "idle_ma = $&ivcc"
+
+* VCE OF THE REPLICA SINKS
+foreach ref cas cb bc
+  let vce = v(xdut.xbias.xbg.g_$ref) - v(xdut.xbias.xbg.e_r_$ref)
+  echo "sink_vce_v = $&vce"
+  echo "sink_vce_v_r_$ref = $&vce"
+end
+
+* FAST CHARGE HELD ON, FOR THE COPIES' SINKS
+alter vfast dc = $&vddd
+op
+foreach ref cas cb bc
+  let vce = v(xdut.xbias.xbg.t_$ref) - v(xdut.xbias.xbg.ec_$ref)
+  echo "sink_vce_v = $&vce"
+  echo "sink_vce_v_rc_$ref = $&vce"
+end
 .endc
 .end

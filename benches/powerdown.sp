@@ -21,137 +21,86 @@ iiref vcc iref pwl(0 50u {t_off-10p} 50u {t_off+40p} 0)
 vin src 0 dc 0 sin(0 0.6325 {fin} 0 0 0)
 rsrc src rf_in 50
 
+* ground as a named node for the VBE list
+vzero zero 0 0
+
 xdut rf_in rf_out vcc vddd 0 iref bias_en fast_charge trim0 trim1 trim2 trim3 trim4 korwa
 rload rf_out 0 50
 
 .control
 set num_threads=1
-tran 0.25p 36n 0 0.25p
+* 200 time steps an input period, so a period's average is a whole number of samples
+let period = 1/19.625e9
+let step = period/200
+tran $&step 30n 0 $&step
+linearize
 
-* CURRENT OVER 200 WHOLE INPUT PERIODS AT THE END OF THE RECORD
-let t_end = 36n
-let t_begin = t_end - 200/19.625e9
-meas tran ivcc avg i(vvcc) from=$&t_begin to=$&t_end
-meas tran ivddd avg i(vvddd) from=$&t_begin to=$&t_end
-let ipd = -ivcc*1e6
-let iddd = -ivddd*1e6
+* SUPPLY CURRENTS, EACH AVERAGED OVER THE INPUT PERIOD ENDING AT EVERY SAMPLE
+let ivcc = -i(vvcc)*1e6
+let iddd = -i(vvddd)*1e6
+let last = length(time) - 1
+let t_late = time[200,$&last]
+let settled_from = 30n - 200*period
+foreach supply ivcc iddd
+  let charge = integ($supply)
+  let early = last - 200
+  let mean_$supply = (charge[200,$&last] - charge[0,$&early])/period
+end
+
+* SETTLED CURRENT
+* read over the last 200 input periods, from 16.8 ns after enable falls; entry_ns below must
+* end before then
+meas tran vcc_settled avg ivcc from=$&settled_from to=30n
+meas tran ddd_settled avg iddd from=$&settled_from to=30n
+let ipd = vcc_settled + ddd_settled
 echo "ipd_ua = $&ipd"
-echo "iddd_ua = $&iddd"
+echo "ipd_vcc_ua = $&vcc_settled"
+echo "ipd_vddd_ua = $&ddd_settled"
+
+* ENTRY: LAST TIME A SUPPLY IS MORE THAN 5 UA FROM ITS SETTLED CURRENT
+let count = vector(length(t_late))
+let off_vcc = abs(mean_ivcc - vcc_settled) gt 5
+let off_iddd = abs(mean_iddd - ddd_settled) gt 5
+foreach supply vcc iddd
+  let k = vecmax(off_$supply * count)
+  let entry = (t_late[k] - 3n)*1e9
+  echo "entry_ns = $&entry"
+  echo "entry_ns_$supply = $&entry"
+end
 
 * MOST NEGATIVE VBE OF EVERY NPN
-let vbe_q1 = v(xdut.xrf.b1)
-let vbe_q2 = v(xdut.xrf.b2)
-let vbe_q3 = v(xdut.vb_cas) - v(xdut.xrf.xcore.cas_e)
-let vbe_q4 = v(xdut.vb_cb) - v(xdut.xrf.e4)
-let vbe_q5 = v(xdut.vtune) - v(xdut.xrf.e5)
-let vbe_q6 = v(xdut.xrf.b6) - v(xdut.xrf.xbuf.e6)
-let vbe_q7 = v(xdut.vb_bcas) - v(xdut.bcas)
-foreach device q1 q2 q3 q4 q5 q6 q7
-  let low = vecmin(vbe_$device)
+* Parallel units share their node pair, so one pair stands for all of them. Each entry is a
+* name, the base node and the emitter node.
+set npns = ( q1 xdut.xrf.b1 zero q2 xdut.xrf.b2 zero q3 xdut.vb_cas xdut.xrf.xcore.cas_e )
+set npns = ( $npns q4 xdut.vb_cb xdut.xrf.e4 q5 xdut.vtune xdut.xrf.e5 )
+set npns = ( $npns q6 xdut.xrf.b6 xdut.xrf.xbuf.e6 q7 xdut.vb_bcas xdut.bcas )
+set npns = ( $npns ref xdut.xbias.nbias xdut.xbias.xbg.e_ref help iref xdut.xbias.nbias )
+set npns = ( $npns r_ce xdut.xbias.xbg.j_ce zero s_ce xdut.xbias.nbias xdut.xbias.xbg.e_s_ce )
+set npns = ( $npns pm_buf1 xdut.xbias.nbias xdut.xbias.xbg.e_pm_buf1 )
+set npns = ( $npns pm_buf2 xdut.xbias.nbias xdut.xbias.xbg.e_pm_buf2 )
+set npns = ( $npns r_buf xdut.xbias.xbg.j_buf xdut.xbias.xbg.e_buf )
+set npns = ( $npns s_buf xdut.xbias.nbias xdut.xbias.xbg.e_s_buf )
+set npns = ( $npns j_cas xdut.xbias.xbg.j_cas zero r_cas xdut.xbias.nbias xdut.xbias.xbg.e_r_cas )
+set npns = ( $npns jc_cas xdut.xbias.xbg.jc_cas zero rc_cas xdut.xbias.xbg.nb_fc xdut.xbias.xbg.ec_cas )
+set npns = ( $npns r_cb xdut.xbias.nbias xdut.xbias.xbg.e_r_cb rc_cb xdut.xbias.xbg.nb_fc xdut.xbias.xbg.ec_cb )
+set npns = ( $npns bc1 xdut.xbias.xbg.k_bc xdut.xbias.xbg.y_bc bc2 xdut.xbias.xbg.y_bc xdut.xbias.xbg.z_bc )
+set npns = ( $npns r_bc xdut.xbias.nbias xdut.xbias.xbg.e_r_bc )
+set npns = ( $npns bcc1 xdut.xbias.xbg.kc_bc xdut.xbias.xbg.yc_bc bcc2 xdut.xbias.xbg.yc_bc xdut.xbias.xbg.zc_bc )
+set npns = ( $npns rc_bc xdut.xbias.xbg.nb_fc xdut.xbias.xbg.ec_bc )
+set npns = ( $npns b0 xdut.xbias.nbias xdut.xbias.xvt.e_b0 b1 xdut.xbias.nbias xdut.xbias.xvt.e_b1 )
+set npns = ( $npns b2 xdut.xbias.nbias xdut.xbias.xvt.e_b2 b3 xdut.xbias.nbias xdut.xbias.xvt.e_b3 )
+set npns = ( $npns b4 xdut.xbias.nbias xdut.xbias.xvt.e_b4 )
+let k = 1
+while k < $#npns
+  let kb = k + 1
+  let ke = k + 2
+  set device = $npns[$&k]
+  set base = $npns[$&kb]
+  set emitter = $npns[$&ke]
+  let low = vecmin(v($base) - v($emitter))
   echo "vbe_min_v = $&low"
   echo "vbe_min_v_$device = $&low"
+  let k = k + 3
 end
-* BIAS GENERATOR NPNS
-let vbe_ref = v(xdut.xbias.xbg.nbias) - v(xdut.xbias.xbg.e_ref)
-let low = vecmin(vbe_ref)
-echo "vbe_min_v = $&low"
-echo "vbe_min_v_ref = $&low"
-let vbe_help = v(iref) - v(xdut.xbias.xbg.nbias)
-let low = vecmin(vbe_help)
-echo "vbe_min_v = $&low"
-echo "vbe_min_v_help = $&low"
-let vbe_r_ce = v(xdut.xbias.xbg.j_ce)
-let low = vecmin(vbe_r_ce)
-echo "vbe_min_v = $&low"
-echo "vbe_min_v_r_ce = $&low"
-let vbe_s_ce = v(xdut.xbias.xbg.nbias) - v(xdut.xbias.xbg.e_s_ce)
-let low = vecmin(vbe_s_ce)
-echo "vbe_min_v = $&low"
-echo "vbe_min_v_s_ce = $&low"
-let vbe_pm_buf1 = v(xdut.xbias.xbg.nbias) - v(xdut.xbias.xbg.e_pm_buf1)
-let low = vecmin(vbe_pm_buf1)
-echo "vbe_min_v = $&low"
-echo "vbe_min_v_pm_buf1 = $&low"
-let vbe_pm_buf2 = v(xdut.xbias.xbg.nbias) - v(xdut.xbias.xbg.e_pm_buf2)
-let low = vecmin(vbe_pm_buf2)
-echo "vbe_min_v = $&low"
-echo "vbe_min_v_pm_buf2 = $&low"
-let vbe_r_buf = v(xdut.xbias.xbg.j_buf) - v(xdut.xbias.xbg.e_buf)
-let low = vecmin(vbe_r_buf)
-echo "vbe_min_v = $&low"
-echo "vbe_min_v_r_buf = $&low"
-let vbe_s_buf = v(xdut.xbias.xbg.nbias) - v(xdut.xbias.xbg.e_s_buf)
-let low = vecmin(vbe_s_buf)
-echo "vbe_min_v = $&low"
-echo "vbe_min_v_s_buf = $&low"
-let vbe_j_cas = v(xdut.xbias.xbg.j_cas)
-let low = vecmin(vbe_j_cas)
-echo "vbe_min_v = $&low"
-echo "vbe_min_v_j_cas = $&low"
-let vbe_r_cas = v(xdut.xbias.xbg.nbias) - v(xdut.xbias.xbg.e_r_cas)
-let low = vecmin(vbe_r_cas)
-echo "vbe_min_v = $&low"
-echo "vbe_min_v_r_cas = $&low"
-* parallel units share their node pair, so one line stands for all of them
-let vbe_jc_cas1 = v(xdut.xbias.xbg.jc_cas)
-let low = vecmin(vbe_jc_cas1)
-echo "vbe_min_v = $&low"
-echo "vbe_min_v_jc_cas1 = $&low"
-let vbe_rc_cas1 = v(xdut.xbias.xbg.nb_fc) - v(xdut.xbias.xbg.ec_cas1)
-let low = vecmin(vbe_rc_cas1)
-echo "vbe_min_v = $&low"
-echo "vbe_min_v_rc_cas1 = $&low"
-let vbe_rc_cas2 = v(xdut.xbias.xbg.nb_fc) - v(xdut.xbias.xbg.ec_cas2)
-let low = vecmin(vbe_rc_cas2)
-echo "vbe_min_v = $&low"
-echo "vbe_min_v_rc_cas2 = $&low"
-let vbe_r_cb = v(xdut.xbias.xbg.nbias) - v(xdut.xbias.xbg.e_r_cb)
-let low = vecmin(vbe_r_cb)
-echo "vbe_min_v = $&low"
-echo "vbe_min_v_r_cb = $&low"
-let vbe_rc_cb1 = v(xdut.xbias.xbg.nb_fc) - v(xdut.xbias.xbg.ec_cb1)
-let low = vecmin(vbe_rc_cb1)
-echo "vbe_min_v = $&low"
-echo "vbe_min_v_rc_cb1 = $&low"
-let vbe_rc_cb2 = v(xdut.xbias.xbg.nb_fc) - v(xdut.xbias.xbg.ec_cb2)
-let low = vecmin(vbe_rc_cb2)
-echo "vbe_min_v = $&low"
-echo "vbe_min_v_rc_cb2 = $&low"
-let vbe_rc_cb3 = v(xdut.xbias.xbg.nb_fc) - v(xdut.xbias.xbg.ec_cb3)
-let low = vecmin(vbe_rc_cb3)
-echo "vbe_min_v = $&low"
-echo "vbe_min_v_rc_cb3 = $&low"
-let vbe_rc_cb4 = v(xdut.xbias.xbg.nb_fc) - v(xdut.xbias.xbg.ec_cb4)
-let low = vecmin(vbe_rc_cb4)
-echo "vbe_min_v = $&low"
-echo "vbe_min_v_rc_cb4 = $&low"
-let vbe_bc1 = v(xdut.xbias.xbg.k_bc) - v(xdut.xbias.xbg.y_bc)
-let low = vecmin(vbe_bc1)
-echo "vbe_min_v = $&low"
-echo "vbe_min_v_bc1 = $&low"
-let vbe_bc2 = v(xdut.xbias.xbg.y_bc) - v(xdut.xbias.xbg.z_bc)
-let low = vecmin(vbe_bc2)
-echo "vbe_min_v = $&low"
-echo "vbe_min_v_bc2 = $&low"
-let vbe_r_bc = v(xdut.xbias.xbg.nbias) - v(xdut.xbias.xbg.e_r_bc)
-let low = vecmin(vbe_r_bc)
-echo "vbe_min_v = $&low"
-echo "vbe_min_v_r_bc = $&low"
-let vbe_bcc1a = v(xdut.xbias.xbg.kc_bc) - v(xdut.xbias.xbg.yc_bc)
-let low = vecmin(vbe_bcc1a)
-echo "vbe_min_v = $&low"
-echo "vbe_min_v_bcc1a = $&low"
-let vbe_bcc2a = v(xdut.xbias.xbg.yc_bc) - v(xdut.xbias.xbg.zc_bc)
-let low = vecmin(vbe_bcc2a)
-echo "vbe_min_v = $&low"
-echo "vbe_min_v_bcc2a = $&low"
-let vbe_rc_bc1 = v(xdut.xbias.xbg.nb_fc) - v(xdut.xbias.xbg.ec_bc1)
-let low = vecmin(vbe_rc_bc1)
-echo "vbe_min_v = $&low"
-echo "vbe_min_v_rc_bc1 = $&low"
-let vbe_rc_bc2 = v(xdut.xbias.xbg.nb_fc) - v(xdut.xbias.xbg.ec_bc2)
-let low = vecmin(vbe_rc_bc2)
-echo "vbe_min_v = $&low"
-echo "vbe_min_v_rc_bc2 = $&low"
 .endc
 .end

@@ -10,7 +10,7 @@ import numpy as np
 
 ROOT = Path.cwd()
 sys.path.insert(0, str(ROOT))
-from measure import MeasurementError, read_wrdata, settle_time, settled_point, sliding_fourth  # noqa: E402
+from measure import MeasurementError, read_wrdata, settle_time, settled_point, sliding_fourth, wrap_degrees  # noqa: E402
 
 F_IN = 19.625e9
 T_ENABLE = 3.01e-9
@@ -28,6 +28,8 @@ PHASES = {
 SAVED = ["v(rf_out)", "v(src)", "v(fast_charge)", "v(bias_en)"]
 BIAS_NODES = ["vb_ce", "vb_cas", "vb_cb", "vtune", "vb_buf", "vb_bcas"]
 FILTER_NODES = ["xbg.gf_ce", "xbg.gf_cas", "gf_cb", "xbg.gf_buf", "xbg.gf_bc"]
+# the megohm filters, which fast charge sets; gf_ce and gf_buf only decouple RF
+CHARGED = ["gf_cas", "gf_cb", "gf_bc"]
 
 SPICEINIT = """set num_threads=1
 set ng_nomodcheck
@@ -138,7 +140,7 @@ def main():
         except MeasurementError:
             # Never settled inside the record: the record length is a lower bound and fails the row.
             settle, settled = t[-1] - T_ENABLE, 0
-        p4, _ = settled_point(t, out, src, F_IN, t[-1] - 16 / F_IN, 16)
+        p4, phase = settled_point(t, out, src, F_IN, t[-1] - 16 / F_IN, 16)
         ready = crossing(t, rec.column("v(ready)"), vddd / 2, True, T_ENABLE)
         charge_end = crossing(t, rec.column("v(fast_charge)"), vddd / 2, False, T_ENABLE)
         if ready is None or charge_end is None:
@@ -149,12 +151,16 @@ def main():
         print(f"ready_ns = {(ready - T_ENABLE) * 1e9:.6g}")
         print(f"ready_margin_ns = {(ready - T_ENABLE - settle) * 1e9:.6g}")
         print(f"charge_end_ns_{name} = {(charge_end - T_ENABLE) * 1e9:.6g}")
+        print(f"p4_end_error_db = {abs(p4 - p4_ref):.6g}")
+        print(f"phase4_end_error_deg = {abs(float(wrap_degrees(phase - phase_ref))):.6g}")
         for node, value in ref_values.items():
             label = node[2:-1].split(".")[-1]
             at_charge_end = np.interp(charge_end, t, rec.column(node))
             at_limit = np.interp(T_ENABLE + LIMIT, t, rec.column(node))
             print(f"charge_error_mv_{label}_{name} = {(at_charge_end - value) * 1e3:.6g}")
             print(f"limit_error_mv_{label}_{name} = {(at_limit - value) * 1e3:.6g}")
+            if label in CHARGED:
+                print(f"filter_error_mv = {abs(at_limit - value) * 1e3:.6g}")
 
 
 if __name__ == "__main__":

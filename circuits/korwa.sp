@@ -14,8 +14,8 @@ xout vcc c7 rf_out gnd out_net
 .subckt korwa_bias vcc vddd gnd iref bias_en fast_charge trim0 trim1 trim2 trim3 trim4
 + vb_ce vb_cas vb_cb vtune vb_buf vb_bcas ctr bcas
 xpd vcc vddd gnd bias_en fast_charge ctr bcas pd_n en_v pd_v fc_v nfc_v pd_switch
-xbg vcc gnd iref pd_n en_v pd_v fc_v nfc_v vb_ce vb_cas vb_cb vb_buf vb_bcas gf_cb bias_gen
-xvt vcc gnd trim0 trim1 trim2 trim3 trim4 pd_n en_v pd_v nfc_v gf_cb vtune vtune_dac
+xbg vcc gnd iref pd_n en_v pd_v fc_v nfc_v vb_ce vb_cas vb_cb vb_buf vb_bcas gf_cb nbias pu_n bias_gen
+xvt vcc gnd nbias trim0 trim1 trim2 trim3 trim4 pd_n en_v pd_v pu_n gf_cb vtune vtune_dac
 .ends korwa_bias
 
 * MACRO

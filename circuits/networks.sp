@@ -42,7 +42,9 @@ xr_ce vb_ce ct1 gnd rppd w=1u l=1u b=0
 * SERIES BALUN
 * Primary from mid to ctr, centre-tapped secondary from e4 to e5 with its tap on ctr.
 * In DC the windings are in series, so the CB pair's current returns through Q3.
-.subckt series_balun mid ctr e4 e5 gnd lp=110p ls=110p cbyp=2p ccomp=20f
+* The 3:1 inductance ratio steps the emitter 2f0 current up, so each CB device cuts off for
+* part of the 2f0 cycle at every corner.
+.subckt series_balun mid ctr e4 e5 gnd lp=165p ls=55p cbyp=2p lbyp=8p ccomp=20f ctune=55f
 L_p mid n_p {lp}
 R_p n_p ctr {6.2832*39.25e9*lp/12}
 L_s1 e4 n_s1 {ls/2}
@@ -60,17 +62,32 @@ C_t1 e4 gnd 4f
 C_t2 e5 gnd 7f
 * fixed compensating MIM on e4 against the asymmetry above
 xc_comp e4 gnd cap_cmim w={sqrt(ccomp/1.5e-3)} l={sqrt(ccomp/1.5e-3)}
-* ctr bypass, damped by its own series resistance
-xc_ctr ctr gnd cap_cmim w={sqrt(cbyp/1.5e-3)} l={sqrt(cbyp/1.5e-3)}
+
+* PRIMARY TANK
+* Tuned near 2f0 with Q3's collector capacitance. The MIM sits across the primary, so the
+* circulating current never passes through the ctr bypass.
+xc_tune mid ctr cap_cmim w={sqrt(ctune/1.5e-3)} l={sqrt(ctune/1.5e-3)}
+* 325 ohm de-Q keeps the 2f0 swing at mid inside Q3's headroom and the band inside the tuning
+xr_dq mid ctr gnd rppd w=2u l=2.5u b=0
+
+* CTR BYPASS
+* The MIM's strap and ground vias (8 pH) series-resonate it near 2f0, so the common-mode 2f0
+* of the primary is shorted at ctr rather than driven into both emitters.
+xc_ctr ctr n_byp cap_cmim w={sqrt(cbyp/1.5e-3)} l={sqrt(cbyp/1.5e-3)}
+xl_byp n_byp gnd ind_q l={lbyp} fq=39.25e9
 .ends series_balun
 
 * 4F0 LOAD AT QUAD AND INTERSTAGE
 * Choke from the supply resonates the CB collectors at 4f0. A series MIM and a shunt
 * inductor to vb_buf form the high-pass interstage that also carries Q6's base bias.
-.subckt interstage vcc quad b6 vb_buf gnd lq=100p cs=150f lsh=80p ctrap=60f
+.subckt interstage vcc quad b6 vb_buf gnd lq=106p cs=150f lsh=94p ctrap=130f
 xl_q vcc quad ind_q l={lq} fq=78.5e9
 * series L-C to ground at 2f0 takes the 2f0 residual of the CB pair's imbalance
-xl_trap quad n_trap ind_q l={1/(39.48*39.25e9*39.25e9*ctrap)} fq=39.25e9
+* Tuned to 39.0 GHz with each MIM's edge capacitance (40 aF/um) counted, so 38 to 40.5 GHz stays in the
+* notch at both MIM corners. xc_pole resonates the inductor near 107 GHz: at nominal MIM the trap then
+* loads quad at 4f0 about as a plain 270 pH, 60 fF trap would, while its smaller inductor widens the notch.
+xl_trap quad n_trap ind_q l=110p fq=39.25e9
+xc_pole quad n_trap cap_cmim w=3.6u l=3.6u
 xc_trap n_trap gnd cap_cmim w={sqrt(ctrap/1.5e-3)} l={sqrt(ctrap/1.5e-3)}
 xc_s quad b6 cap_cmim w={sqrt(cs/1.5e-3)} l={sqrt(cs/1.5e-3)}
 xl_sh b6 vb_buf ind_q l={lsh} fq=78.5e9
@@ -80,7 +97,7 @@ xc_bias vb_buf gnd cap_cmim w=26u l=26u
 
 * OUTPUT NETWORK
 * Shunt inductor from a damped supply feed and a series MIM match Q7's collector to 50 ohm.
-.subckt out_net vcc c7 rf_out gnd lsh=70p cs=120f
+.subckt out_net vcc c7 rf_out gnd lsh=90p cs=120f
 xr_feed vcc n_feed gnd rsil w=4u l=12u b=0
 xc_feed n_feed gnd cap_cmim w=30u l=30u
 xl_sh n_feed c7 ind_q l={lsh} fq=78.5e9

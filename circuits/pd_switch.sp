@@ -2,7 +2,8 @@
 .subckt pd_switch vcc vddd gnd bias_en fast_charge ctr bcas pd_n en_v pd_v fc_v nfc_v
 
 * BIAS ENABLE
-* pd_n stays at vddd for the NMOS pull-downs; the latch and its buffers give both vcc-level senses
+* pd_n stays at vddd and turns the rail off first; the latch and its buffers give both vcc-level
+* senses, and pd_v drives the pull-downs
 xm_pd_n_p pd_n bias_en vddd vddd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xm_pd_n_n pd_n bias_en gnd gnd sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * input pair strong enough to flip the latch from 1.08 V of gate drive
@@ -23,17 +24,19 @@ xm_ls_fc_a fc_l fast_charge gnd gnd sg13_hv_nmos w=16u l=0.45u ng=4 as=4.2p ad=3
 xm_ls_fc_b nfc_l fc_n gnd gnd sg13_hv_nmos w=16u l=0.45u ng=4 as=4.2p ad=3p ps=26u pd=17u
 xm_ls_fc_c fc_l nfc_l vcc vcc sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xm_ls_fc_d nfc_l fc_l vcc vcc sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xm_fc_v_p fc_v fc_l vcc vcc sg13_hv_pmos w=32u l=0.45u ng=8 as=7.6p ad=6.4p ps=47u pd=39u
-xm_fc_v_n fc_v fc_l gnd gnd sg13_hv_nmos w=16u l=0.45u ng=4 as=4.2p ad=3p ps=26u pd=17u
-xm_nfc_v_p nfc_v nfc_l vcc vcc sg13_hv_pmos w=64u l=0.45u ng=16 as=14p ad=13p ps=80u pd=72u
-xm_nfc_v_n nfc_v nfc_l gnd gnd sg13_hv_nmos w=32u l=0.45u ng=8 as=7.6p ad=6.4p ps=47u pd=39u
+* nfc_v follows fc_v: driven from the latch's weak pull-up it fell 2 ns after fc_v rose.
+* Both now drive only small gates in the bias generator, so small buffers keep the supply quiet.
+xm_fc_v_p fc_v fc_l vcc vcc sg13_hv_pmos w=8u l=0.45u ng=2 as=2.7p ad=1.5p ps=17u pd=9u
+xm_fc_v_n fc_v fc_l gnd gnd sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xm_nfc_v_p nfc_v fc_v vcc vcc sg13_hv_pmos w=8u l=0.45u ng=2 as=2.7p ad=1.5p ps=17u pd=9u
+xm_nfc_v_n nfc_v fc_v gnd gnd sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 Cw_en_v en_v gnd 30f
 Cw_pd_v pd_v gnd 60f
 Cw_fc_v fc_v gnd 30f
-Cw_nfc_v nfc_v gnd 80f
+Cw_nfc_v nfc_v gnd 30f
 
 * CORE DISCHARGE
 * on with the base pull-downs, so mid, ctr, e4 and e5 never float above grounded bases
-xm_ctr_off ctr pd_n gnd gnd sg13_hv_nmos w=20u l=0.45u ng=4 as=5.3p ad=3.8p ps=32u pd=21u
-xm_bcas_off bcas pd_n gnd gnd sg13_hv_nmos w=10u l=0.45u ng=2 as=3.4p ad=1.9p ps=21u pd=11u
+xm_ctr_off ctr pd_v gnd gnd sg13_hv_nmos w=20u l=0.45u ng=4 as=5.3p ad=3.8p ps=32u pd=21u
+xm_bcas_off bcas pd_v gnd gnd sg13_hv_nmos w=10u l=0.45u ng=2 as=3.4p ad=1.9p ps=21u pd=11u
 .ends pd_switch

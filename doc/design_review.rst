@@ -95,3 +95,173 @@ gives the failing case, its severity, the fix, and the test or run that covers i
      - Each PMOS follower output gets a second pull-up during fast charge; the bypass MIMs are
        1 pF.
      - ``wakeup``: output errors at the end of fast charge and at 20 ns.
+
+Review of the first whole circuit
+---------------------------------
+
+The landed netlists, the slow_hot records and a clean-clone CI run of the first whole circuit
+were read once it worked at typical (R13 to R21).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R13
+     - At slow_hot 4f0 was -17.5 dBm against -8 dBm. The CB pair is current-driven and makes
+       4f0 only by cutting off; its emitter 2f0 current was about equal to each device's DC
+       (typical 3.6 mA against 5.2 mA), the series balun gave no current gain, and the linear
+       buffer passed the loss through.
+     - serious
+     - Series balun stepped down 3:1 in inductance with its primary tuned near 2f0 and de-Qed;
+       the CE pair's idle held over process by a reference from the iref mirror; the buffer's
+       idle held by 35 ohm of degeneration against a matched reference; interstage and output
+       inductors re-centred on 76 to 81 GHz. See the design notes for the three attempts.
+     - ``pout``, ``rejection`` and ``function`` at every corner and frequency.
+   * - R14
+     - The trim string set the Vtune follower's current, so 32 codes moved Vtune by 135 mV and
+       the emitter 2f0 phase by -5.1 and +10.5 degrees about the chosen code.
+     - moderate
+     - Vtune is an offset from a follower beside vb_cb, set by a resistor network and five
+       binary current sinks (about 10 mV a code), centred so that the chosen code sits near
+       the middle with the Q4/Q5 split near balance.
+     - ``trim`` bench: ``trim_authority_down`` and ``trim_authority_up`` (at least 10 degrees).
+   * - R15
+     - One mismatch sample gave 19.9 dBc at 5f0; bias noise was 14.7 of 15 nV/rtHz; power-down
+       current was 4.6 of 5 uA, read on a tail that was still 27.9 uA at slow_hot.
+     - moderate
+     - The tuned primary rejects the f0 leak of the input pair at mid. The vb_buf replica takes
+       its current from the filtered vb_cb gate instead of the iref rail, and the vb_buf and
+       vb_bcas followers were doubled, for 20% noise margin. In power-down the megohm filters
+       are pulled down within a few ns, so the supply current settles well inside a frame
+       gap; the entry time is printed at every corner.
+     - ``rejection_mismatch`` with its ten seeds, ``bias_noise``, ``powerdown_current``, and the
+       project rows ``powerdown_entry`` (every corner) and ``powerdown_current_margin``.
+   * - R16
+     - Nothing showed that the 78 GHz cascode buffer cannot oscillate. With the kit's RF MIM
+       model at Q7's base (about 13 pH), mu fell to -0.81 at 124 GHz (fast) and the buffer
+       oscillated at 94 GHz into a passive 15 ohm and 22 fF load.
+     - serious
+     - Q7's large base MIM is damped by 21 ohm and a minimum-size RF MIM grounds the base at
+       high frequency; Q6's emitter bypass is eight small RF MIMs.
+     - ``stability`` bench (S-parameters 1 to 240 GHz, every corner): ``buffer_stability``,
+       mu at least 1.
+   * - R17
+     - 20 ns after enable the filter nodes sat 10 to 159 mV off their settled values, so the
+       woken 4f0 stayed 0.35 to 0.5 dB and about 2 degrees off the always-on run for much of
+       a frame.
+     - moderate
+     - Output pull-ups released before the copies' switches open, switch charge cancelled by
+       dummies, copies switched off after the switches.
+     - ``wakeup``: the woken 4f0 at the end of the record against the always-on run
+       (``wakeup_end_power``, ``wakeup_end_phase``) and the filter-node error at 20 ns
+       (``filter_charge_error``, still missed by a few mV and on the pending list).
+   * - R18
+     - At slow Q1/Q2 sat at 0.50 V DC and 0.36 V driven VCE, and the vb_cas reference sink at
+       about 0.08 V, so the replica no longer set vb_cas.
+     - serious
+     - vb_cas raised about 0.13 V with the sink given at least 0.3 V; vb_cb and vtune raised
+       about 0.11 V so Q3 keeps its VCE.
+     - ``dc``: Q1/Q2 DC VCE and every replica sink's VCE (project rows); ``harmonics``:
+       ``driven_vce_q12`` and ``driven_vce_least``.
+   * - R19
+     - The trim search chose the least 2f0 at quad, while the rows judge rejection at rf_out,
+       and its table predated the landed netlist.
+     - moderate
+     - The search is rerun on the current netlist and chooses the best worst-case output
+       rejection among codes within 1 dB of the strongest 4f0.
+     - ``make trim`` (``doc/trim_search.txt``), the ``trim`` bench and the rejection rows.
+   * - R20
+     - The 2f0 trap's inductor ignored the MIM's edge capacitance, so at +-10% capacitance it
+       moved to 37.2 or 41.0 GHz and its impedance at a band edge reached 12.5 ohm.
+     - moderate
+     - A wider trap (110 pH, 130 fF) with a pole MIM across the inductor that keeps its 4f0
+       load, sized with the edge capacitance counted.
+     - ``trap`` bench (AC of the interstage, every corner): ``trap_2f0``, at most 8.7 ohm at
+       38, 39.25 and 40.5 GHz.
+   * - R21
+     - The power-down bench has no clocked sequencer. Seven flops held in reset but clocked at
+       400 MHz draw about 50 uA from vddd with the kit's flops.
+     - serious
+     - The locked row now counts every supply and the power-down bench counts vddd. The
+       sequencer's clock gate and its gate-level netlist in the power-down bench come with
+       the logic's own work and stand on the pending list until then.
+     - ``powerdown_current`` at fast with every supply.
+
+Review of the re-centred doubler chain
+--------------------------------------
+
+The change for R13 was written up as a plan and read by one reviewer who had only the
+specification and that plan, working cases by arithmetic, the kit's model cards and small
+decks of its own (R22 to R29).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R22
+     - The plan's own table gave 60 to 66 mW at typical with ideal bias, before the bias
+       generator's current; the buffer drew 4 to 5 mA of compression current for 12 to 14 dB
+       more output than needed.
+     - serious
+     - The CE pair idles at 75 uA a unit at every corner (a reference from the iref mirror
+       instead of a resistor from the rail, whose idle spread 18 to 1 over the corners), and
+       the buffer idles near 6.5 mA with its DC set by its degeneration.
+     - ``dc_power`` at typical with the bias generator in.
+   * - R23
+     - The primary's circulating 2f0 current returned through the ctr bypass; with 10 pH of
+       strap inductance a 6 pF bypass put 2f0 at ctr in common mode on both emitters and the
+       2f0 rejection fell to 18.5 dBc at typical.
+     - serious
+     - The tuning MIM sits across the primary (mid to ctr), the ctr bypass stays 2 pF and its
+       8 pH strap is modelled, so it series-resonates near 2f0.
+     - ``rejection`` at every corner and frequency.
+   * - R24
+     - mid's 2f0 swing (0.6 to 1.1 V) left Q3 saturating at each trough, and the stack split
+       at 2.7 V left no room for it.
+     - serious
+     - 325 ohm de-Q across the primary; vb_cb and vtune raised about 0.11 V.
+     - ``driven_vce_least`` (at least 0.3 V) at every corner and frequency.
+   * - R25
+     - A 10 mV code moves the Q4/Q5 current ratio by 1.47 times at 27 C and differently at the
+       temperature extremes, so a code chosen at typical drifts.
+     - moderate
+     - The chosen code puts the split near balance (Vtune within about 10 mV of vb_cb at every
+       corner), where the ratio stays near 1 whatever the temperature; simulated 2f0
+       rejection at the code holds at slow and slow_hot.
+     - ``trim`` bench and the rejection rows at every corner.
+   * - R26
+     - At 3.0 V the extra supply was taken to land on Q4/Q5, with peaks near 2.4 V VCE and
+       reversed base current.
+     - moderate
+     - None needed: vb_cb follows VCC, so Q3 takes the extra supply; simulated Q4/Q5 peak VCE
+       stays under 1.4 V at fast. A peak-VCE row guards it.
+     - ``driven_vce_peak`` (at most 2.5 V) at every corner and frequency.
+   * - R27
+     - A 6 pF ctr bypass would discharge three times slower than the bases in power-down and
+       reverse-bias Q4/Q5 by up to 0.68 V.
+     - moderate
+     - The ctr bypass stays at 2 pF (R23).
+     - ``reverse_vbe`` at every corner.
+   * - R28
+     - Taking vb_ce's reference from the iref mirror could make it wait on a filtered node.
+     - moderate
+     - The mirror rail has no long filter and comes up within about a nanosecond with the
+       beta helper; vb_ce keeps only its RF decoupling.
+     - ``wakeup`` at every corner.
+   * - R29
+     - Q1/Q2 class-C peaks reach 4 to 6 mA a Nx=1 unit, beyond the model card's fitted range
+       of 3 mA.
+     - minor
+     - Not changed: more units a side would add input capacitance and a new layout for a
+       model-range question; the driven VCE rows hold the units out of saturation.
+     - ``driven_vce_q12``.

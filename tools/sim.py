@@ -38,9 +38,10 @@ def plot(record, out, start, path):
     wave.set_xlabel("time (ps)")
     wave.set_ylabel("rf_out (mV)")
     orders = list(LABELS)
-    bars.bar([LABELS[k] for k in orders], [out.power_dbm(k) for k in orders], bottom=-80)
+    floor = -80
+    bars.bar([LABELS[k] for k in orders], [out.power_dbm(k) - floor for k in orders], bottom=floor)
     bars.set_ylabel("power into 50 ohm (dBm)")
-    bars.set_ylim(-80, 10)
+    bars.set_ylim(floor, 10)
     figure.suptitle(f"Korwa, typical, {4 * F_IN / 1e9:g} GHz out, 0 dBm in")
     figure.tight_layout()
     figure.savefig(path, dpi=80)

@@ -20,10 +20,10 @@ the output. A bias generator with a trimmed Vtune, power-down switches with fast
 
 | Block | File | Contents |
 |---|---|---|
-| stack_core | `circuits/stack_core.sp` | Q1/Q2 class-C CE pair (four Nx=1 units a side), Q3 cascode, Q4/Q5 CB pair, base bypass MIMs |
+| stack_core | `circuits/stack_core.sp`, drawn by `layout/stack_core.py` | Q1/Q2 class-C CE pair (four Nx=1 units a side), Q3 cascode, Q4/Q5 CB pair, base bypass MIMs |
 | output_buffer | `circuits/output_buffer.sp` | Q6 common emitter, Q7 cascode |
-| bias_gen | `circuits/bias_gen.sp` | npn mirror rail from iref, resistor-fed references, R-C filters, MOS followers, fast-charge copies, base pull-downs |
-| vtune_dac | `circuits/vtune_dac.sp` | Vtune follower on the vb_cb filter, five-segment trim string, static trim level shifters |
+| bias_gen | `circuits/bias_gen.sp` | npn mirror rail from iref, replica references, megohm R-C filters, MOS followers, fast-charge copies, base pull-downs |
+| vtune_dac | `circuits/vtune_dac.sp` | Vtune follower on the vb_cb filter, offset from five binary npn sinks into a resistor pair, static trim level shifters |
 | pd_switch | `circuits/pd_switch.sp` | 1.2 V to VCC level shifters for bias_en and fast_charge, ctr and cascode discharge switches |
 | networks | `circuits/networks.sp` | lumped baluns (k = 0.75, asymmetric capacitances), chokes, matching, 2f0 reflector and trap, damped decoupling |
 | korwa | `circuits/korwa.sp` | top level wiring |
@@ -85,7 +85,8 @@ project's own rows start at the ready row.
 ## Running it
 
 The project needs ngspice 45 with XSPICE `d_cosim`, Icarus Verilog 13, the IHP SG13G2 kit under
-`$PDK_ROOT`, Python 3 with numpy, scipy and pytest, and the `signoff` command, which judges every
+`$PDK_ROOT`, Python 3 with numpy, scipy, matplotlib and pytest, the klayout Python module (the machine's
+`$PYTHON_EXE`) for the drawn core, and the `signoff` command, which judges every
 row of the specification. Only a run whose last line reads `SIGNOFF PASS` is signed off; a run
 that ends `SIGNOFF OPEN` has every failure on the list in `signoff/pending`.
 
@@ -96,9 +97,16 @@ bash .ci/run
 ```
 
 That installs the Python packages and runs the test command, `make check`, which builds the
-sequencer, runs the unit tests (`make test`) and then `signoff run` on every configuration in
-`signoff/`. Other targets: `make sim` runs the harmonics bench at the typical corner, `make
-wakeup` the wake-up bench, and `make trim` the Vtune trim search (not part of CI).
+sequencer, runs the unit tests (`make test`), draws the stacked doubler core (`make layout`) and
+then `signoff run` on every configuration in `signoff/`: `korwa.toml` for the whole macro and
+`stack_core.toml` for the drawn core's DRC, LVS, extraction and its own output row.
+
+The main job for a first look is `make sim`: one run of the whole macro at typical, 78.5 GHz and
+0 dBm, which prints the output spectrum (f0 to 5f0 in dBm and dBc) and the DC power and leaves
+a plot of the output waveform and spectrum in `build/sim/output.png`. Other targets: `make bench
+BENCH=name CORNER=corner` runs one bench at one corner through signoff, `make wakeup` the
+wake-up bench, `make trim` the whole Vtune trim search (not part of CI; its table is
+`doc/trim_search.txt`), and `make layout-png` redraws `doc/stack_core.png`.
 
 ## Layout of the repository
 
@@ -108,5 +116,6 @@ wakeup` the wake-up bench, and `make trim` the Vtune trim search (not part of CI
   `tests/`.
 - `rtl/`: the wake-up sequencer.
 - `signoff/`: the sign-off configuration, the locked limits and the pending list.
-- `tools/trim_search.py`: the Vtune trim search.
+- `layout/`: the klayout.db script that draws the stacked doubler core, and its plot script.
+- `tools/`: the Vtune trim search and the one-run `make sim` job.
 - `doc/`: the design review table and the design notes.

@@ -109,6 +109,220 @@ fix, and the figures that the plan asked the first runs to record. Runs named he
   5.6, 7.5 and 6.9 mA at slow, typical, slow_hot and fast, and 4f0 in 3 ns runs at 78.5 GHz rose
   from -14.6 to -7.0 dBm at slow and from -19.3 to -15.0 dBm at slow_hot.
 
+## Bias generator, second pass
+
+These notes come from the bias generator's rework for the re-centred chain: the fast-charge
+sequence, the Vtune offset DAC and the reference for the CE pair.
+
+- **Saturated reference at wake-up.** With a 16 uA bleed on the iref rail, the charge that the
+  copies' and the DAC's collectors pushed into the rail saturated the reference, iref
+  collapsed and the rail ran 110 mV high until 11 ns after enable at fast. The bleed is now
+  70 uA.
+- **Fast-charge release.** The filter switches and the copies used to turn off on one ramp:
+  the copies' supply switches weakened while the filter switches were still closing, and the
+  filters followed the copies down (the vb_bcas filter lost 150 mV). The switches now open on
+  a sharp edge a nanosecond after fast charge ends and the copies 2 ns later, each filter node
+  has a dummy, and the output pull-ups run for the first 5 ns of fast charge alone. Released
+  together with the switches, the followers' falling outputs had dragged the megohm filters
+  down through their gate capacitance.
+- **Filter error at 20 ns.** The project row holds each megohm filter within 3 mV of its
+  settled value 20 ns after enable. The least error reached was 4.35 mV at fast and 3.18 mV at
+  slow_hot (gf_cas and gf_bc). Tried: a slower closing edge, half and full dummies, 4 um
+  switches, a 6 um latch. The row stays in the pending list.
+- **Vtune DAC.** The trim string set the follower's current, so 32 codes moved Vtune by only
+  135 mV (R14). Vtune is now the vb_cb follower's twin plus an offset from five binary npn
+  sinks into a resistor pair, which scale like the drop that sets vb_cb: code 16 sits within
+  a few mV of vb_cb at every corner, at about 9.7 mV a code. A switch in a sink's base
+  left a set bit's sink on for tens of nanoseconds after enable, while its base discharged
+  through a megohm pull-down; the switches now sit in the emitters, scaled with their sinks.
+  A set bit's emitter then floated in power-down and was left 0.69 V above its falling base
+  at slow; bleeds of about 20 kohm on the two large bits pull those emitters down within 1 ns.
+- **Trim gates.** Through its megohm pull-up alone a set bit's gate was still at half of VCC
+  32 ns after enable fell and drew a tail of a few microamps; the gates return to VCC through
+  a switch.
+- **Power-down tail.** The current was read on a tail (R15). pd_n, at vddd level, now turns
+  the iref rail off first and the VCC-level pd_v drives every pull-down; the power-down bench
+  prints the entry time and reads the current 16.8 ns after enable falls, where every corner
+  had settled (entry 10 to 11 ns in the bias generator's own runs).
+- **CE idle over corners.** A reference hung from a resistor on the switched rail gave the CE
+  pair 0.23 to 4.1 mA of idle over the corners. A PMOS copy of the vb_buf mirror now sets it
+  at 150 uA. At that current the reference took 12 ns to charge its gates after enable; a
+  pull-up in the first 5 ns of fast charge brings vb_ce within 11 mV by 12 ns at fast.
+- **Noise at vb_buf.** Holding the buffer's idle with 35 ohm under Q6 gave the replica 0.35 V of
+  degeneration, and vb_buf rose from 14.6 to 29.6 nV/rtHz at fast (20.0 at typical). A noise
+  run with each device's share at fast named the iref rail: its reference resistor gave 19.4,
+  its npn 9.5 and the mirror's two sinks 8.7 each, all as the rail's fractional noise times
+  the replica's drop. Three designs were simulated:
+  - A megohm filter on the follower's gate, as on vb_cas and vb_cb, with a tenfold
+    fast-charge copy: 10.9 nV/rtHz at fast. Hung on the mirror's gate, the copy's 640 um of
+    PMOS held that gate 15 ns from its value, so vb_buf never woke (940 mV low at 20 ns, fast)
+    and vb_ce came 103 mV low. With its own master on the fast-charge rail, a fivefold copy
+    left the filter 166 mV short and a tenfold one 46 mV short through a 20 um switch; 60 um
+    took it to 1 mV at fast (bias-only wake-up runs, drive off). Behind a rail switch the copy
+    had no headroom at slow_hot; straight from VCC with short channels it charged the filter
+    35 mV high there, since the replica's own mirror is near triode at slow_hot and the short
+    copy was not. The switch's charge and the copy's speed moved fast and slow_hot in opposite
+    directions, and the whole wake-up bench left the filter 11 to 15 mV off at fast and 20 to
+    105 mV off at slow_hot: 0.23 dB of woken 4f0 error at fast, and no settling at slow_hot
+    within 20 ns. Left floating while the copy was off, the copy's tap also stopped the
+    operating point at slow_hot.
+  - The replica's current from a PMOS on the vb_cb filter's gate, which carries a few nV, at
+    400 uA through an eighth of that reference's resistor: 11.9 nV/rtHz at fast with the
+    follower doubled and the RF decoupling resistor halved. With its switch at the drain, the
+    extra gate on the vb_cb filter left that filter 8 mV low after fast charge at fast and the
+    woken 4f0 0.137 dB off; in power-down VCC fed the gate's discharge through the channel
+    (22 uA 13 ns after enable fell, fast).
+  - The same at 200 uA: 14.2 nV/rtHz at fast, woken 4f0 within 0.03 dB.
+  The second design with its switch moved to the supply side is kept: 11.9 nV/rtHz at fast,
+  woken 4f0 within 0.036 dB at fast, wake-up settled in 10.2 ns.
+- **Power-down tail.** The megohm filters were pulled down by 1 um devices and took about
+  30 ns to fall; meanwhile every PMOS whose gate sits on them and whose channel reaches VCC
+  drew current, and the row read 4.6 uA at fast, 17 ns after enable fell (1 uA settled).
+  4 um pull-downs bring the drive-off tail at that point from 6.3 to 1.9 uA; off, they leak
+  0.6 to 0.8 mV into the filters at fast, the same in the always-on reference.
+- **Noise at vb_bcas.** Q7's base shot noise into the follower's output impedance set 10 of
+  12.7 nV/rtHz at slow_hot; a follower of twice the width and current brought it to 7.9.
+- **Headroom of vb_cb.** Raising vb_cb by 0.11 V for the CB pair at slow_hot left its driver
+  0.295 V below VCC at fast, under the 0.3 V row; vb_cb came down 16 mV (0.305 V at fast). The
+  crossings below then gave 0.277 V for Vtune with bcs resistors and slow transistors at
+  -40 C, and 0.294 V at fast and 125 C on 2.7 V, so vb_cb and Vtune came down another
+  30 mV or so (the reference's resistor from 22.6 to 25 um, its copies with it).
+
+## Re-centred doubler chain
+
+The first whole circuit gave -17.5 dBm at slow_hot. Runs of the whole macro at 78.5 GHz with
+the emitter currents of the CB pair read through the series balun's secondary halves showed
+the cause:
+
+| Corner | Q4 DC | Q5 DC | Q4 2f0 | Q5 2f0 | 4f0 at quad | 4f0 out |
+|---|---|---|---|---|---|---|
+| typical | 5.17 mA | 3.28 mA | 3.61 mA | 3.36 mA | 69 mV | -4.2 dBm |
+| slow_hot | 2.79 mA | 1.38 mA | 1.95 mA | 1.47 mA | 24 mV | -15.8 dBm |
+
+A current-driven CB pair is linear until a device cuts off, so it makes 4f0 only from the
+part of the 2f0 cycle in which each emitter current would go negative. Only half of the
+primary's 2f0 current reached the secondary, because the secondary's leakage reactance was
+comparable with the emitters' resistance. The stack current also halved at slow_hot, because
+the CE pair's idle followed the reference's resistor corner and the supply: from an operating
+point with ideal bias we found 0.23, 1.28, 0.61 and 4.1 mA of idle at slow, typical, slow_hot
+and fast.
+
+These exploration runs drove every bias node from a voltage source through 100 ohm at the
+value of the real bias generator at that corner, to turn a run around in 20 s instead of 4
+minutes. A run with the real bias generator gave 1 to 2 dB less 4f0 at slow_hot.
+
+- **Attempt 1, step-up balun with a tuned primary.** Primary 220 pH, secondary 55 pH, 35 fF
+  from mid to ground. 4f0 at slow_hot and 78.5 GHz rose from -13.6 to -0.4 dBm (ideal bias),
+  but mid swung 1.1 V at 2f0 and Q3 saturated at every trough, the buffer's compression
+  current put DC power at typical at 66 mW, and 2f0 at the output rose as the overdriven
+  buffer mixed 6f0 with 4f0 (2f0 rejection 22 dBc at typical).
+- **Attempt 2, de-Q and held idles.** Primary 165 pH with a 325 ohm de-Q, the tuning MIM across
+  the primary, CE idle held at 75 uA a unit by a reference from the iref mirror, buffer idle
+  held by 35 ohm of degeneration. The plan of this attempt was reviewed (R22 to R29). A 6 pF
+  ctr bypass with 10 pH of strap inductance dropped 2f0 rejection to 18.5 dBc at typical, so
+  the bypass stays 2 pF with its 8 pH strap resonating near 2f0. With the real bias
+  generator, 4f0 was -6.8 dBm at slow_hot and 76 GHz: met, but short of the 2 dB design margin.
+- **Attempt 3, re-centred 4f0 networks.** The interstage and output inductors were tuned high:
+  both band edges gained when they grew. The choke at quad went from 100 to 106 pH, the
+  interstage shunt from 80 to 94 pH and the output shunt from 70 to 90 pH, which gave about
+  1.8 dB at 76 GHz and 1 dB at 81 GHz at slow_hot. With the real bias generator and the trim
+  near balance, 4f0 came to -4.6 dBm at slow_hot and 76 GHz, +3.4 dBm at typical and
+  +3.6 dBm at fast and 81 GHz, at 50.3 mW of DC power at typical.
+
+The trim search found the Q4/Q5 split best balanced with Vtune within about 10 mV of vb_cb,
+where the 2f0 rejection peaks sharply (43 dBc at typical against 33 dBc 15 mV away, ideal
+bias). Near balance the current ratio stays near 1 at every temperature, so the code chosen
+at typical holds at the other corners.
+
+- **A kit resistor as a stand-in for an open circuit.** An exploration deck parked an unused
+  de-Q resistor as a 2 mm rppd strip. Its distributed capacitance, tens of picofarads, shorted
+  the tuned primary and 4f0 fell to -23 dBm. Unused kit devices are removed, never made
+  large.
+- **RF MIMs.** The kit's cap_cmim carries no inductance. The buffer's bypasses now use
+  cap_rfcmim, whose model carries the plate and feed inductance (R16). The core's three base
+  bypasses stay cap_cmim, as drawn: their inductance is not extracted.
+
+## Drawn core
+
+The core is drawn by `layout/stack_core.py` from the kit's own PCells (npn13G2, cmim, ptap1,
+via_stack) in 93.6 by 54.4 um. Q1/Q2 stand in two rows of four as a checkerboard, and Q4/Q5
+as a cross-coupled quad (AABB over BBAA), both about one centroid and mirror images about
+the axis through Q3. Each block's collectors face a ladder in the channel between its rows,
+and the base feeds cross over on the axis. The quad arrangement lets e4 and e5 change rows
+once, on the axis, which took them from 7.3 to 4.8 fF. The extraction (capacitance only,
+`signoff run signoff/stack_core.toml --only drc,lvs,pex`) gives, in fF:
+
+| Net | Former estimate | Extracted | Of which the kit cells' own metal |
+|---|---|---|---|
+| cas_e | 4 | 10.7 | 6.1 |
+| mid | 4 | 2.7 | 2.3 |
+| quad | 5 | 5.7 | 2.3 |
+| e4 | 3 | 4.8 | 2.6 |
+| e5 | 3 | 4.7 | 2.6 |
+
+- **Transformations.** `db.DTrans(x, y)` with integers is read as a rotation and a mirror, so
+  every instance landed at the origin and the DRC errors looked like PCell faults. The script
+  places with `DTrans(DVector(x, y))`.
+- **Pin layers.** Removing the npn PCell's pin layers breaks DRC (nSDB.e), because the kit's
+  deck recognises the device by them. They stay.
+- **Unit pitch.** npn13G2 outlines must not overlap; below 6.7 um the rows gave CntB, Act.b
+  and substrate shorts. The units abut at 6.7 um.
+- **Ideal capacitors.** LVS refuses the schematic's wire-load capacitors, so stack_core.sp
+  lost them when the core was drawn; the extraction stands in for them.
+- **Odd counts.** With an odd number of units a side, the centre column landed on the base
+  crossover and shorted vb_cb to vtune. The crossover moves half a pitch for odd counts, and
+  2 to 6 units a side and Q3 of Nx=6 to 10 all pass DRC and LVS.
+- **Input-side coupling.** Moving the b1 and b2 tracks apart (0.4 to 0.7 um) cut their
+  coupling from 3.8 to 2.5 fF and moved 4f0 by 0.4 dB, so the output is sensitive to the
+  input side's capacitance.
+
+## Buffer stability and the 2f0 trap
+
+- **The stability bench.** `benches/stability.sp` takes S-parameters of the biased macro from
+  1 to 240 GHz, port 1 on quad through a bench DC block and port 2 in place of the 50 ohm
+  load, and prints the Edwards-Sinsky mu. A 6 dB resistive pad gave mu = 3.98 against 4 in
+  theory. With cap_cmim, which has no inductance, mu stayed above 1 at every corner; with the
+  kit's cap_rfcmim at Q7's base (about 13.5 pH) it fell to -0.56 at 117 GHz at typical and
+  -0.81 at 124 GHz at fast, and a kick into a passive 15 ohm and 22 fF load grew into an
+  oscillation at 94 GHz. A series base resistor alone (5 to 80 ohm) left mu between -0.26
+  and 0.18. The fix is a 21 ohm rsil damping the large MIM and a minimum-size RF MIM at the
+  base. The least mu sits at 1 GHz, where the networks are nearly lossless and mu tends to
+  1/|S22|; the bench also prints the least mu where |S21| exceeds 1.
+- **The trap.** The kit's cap_cmim has 1.5 fF/um2 of area capacitance (+-10% at the corners)
+  and 40 aF/um of edge capacitance that does not move with the corner. The former 60 fF trap
+  was really 61 fF and 55 to 67 fF at the corners, and resonated at 37.1 to 41.0 GHz. The
+  new trap has about half the characteristic impedance (110 pH, 130 fF), and a small MIM
+  across its inductor makes a pole near 107 GHz that keeps its 4f0 load near the old one.
+  `benches/trap.sp` prints its impedance at 38, 39.25 and 40.5 GHz: 3.1 to 6.8 ohm over the
+  corners against 5.8 to 12.5 ohm before.
+- **gnd in subcircuits.** ngspice treats every node named gnd as ground, a subcircuit pin
+  too, so the trap bench drives vcc and b6 with the same AC voltage as quad instead of
+  reading the trap's current in series.
+
+## Crossings
+
+Outside CI, the operating-point and harmonics benches (78.5 GHz) and the noise and power-down
+benches ran once at the crossings that the specification's ranges allow, on the schematic
+netlists with the kit's model sections swapped in the decks that signoff wrote at typical
+(a script outside the project; the runs are not repeated by CI). The slow corner is already
+slow and cold.
+
+| Crossing | 4f0 | Worst rejection | DC power | Least bias headroom | Least Q1/Q2 VCE |
+|---|---|---|---|---|---|
+| ff, bcs passives, 125 C, 2.7 V | 3.06 dBm | 33.2 dBc (2f0) | 46.9 mW | 0.302 V | 0.76 V |
+| tt, wcs passives, 27 C, 2.85 V | 4.46 dBm | 43.0 dBc (2f0) | 55.4 mW | 0.350 V | 0.73 V |
+| ff, wcs passives, 125 C, 3.0 V | 4.94 dBm | 40.7 dBc (2f0) | 59.6 mW | 0.375 V | 0.84 V |
+| ss, bcs passives, -40 C, 2.7 V | 1.36 dBm | 37.0 dBc (2f0) | 44.2 mW | 0.285 V | 0.68 V |
+| ss, bcs passives, 125 C, 2.7 V | -3.74 dBm | 34.4 dBc (2f0) | 33.5 mW | 0.307 V | 0.74 V |
+
+The harmonics figures come from the netlist before the last 30 mV change of vb_cb (see the
+bias generator's notes); the headroom and VCE columns come after it. Every row of the
+specification holds at every crossing. The project's headroom row (0.3 V) misses at ss with
+bcs passives and -40 C, where Vtune sits 15 mV above vb_cb and 0.285 V below VCC; it is on the
+pending list. The noise at 1 MHz stayed at or under 11.5 nV/rtHz at every crossing. The
+power-down bench ran at the three hot crossings, where the leakage is largest: 1.3 to 1.6 uA
+from every supply, entry within 9.5 to 10.0 ns, and no base-emitter junction below -0.25 V.
+
 ## CPU time
 
 The whole `signoff run signoff/korwa.toml` on 8 cores took 17 min of wall time and 117 min of
