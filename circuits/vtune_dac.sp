@@ -10,7 +10,7 @@ xr_i_t s0 s_t gnd rppd w=4u l=21u b=0
 
 * OFFSET NETWORK
 * vtune - s_t = (vcc - s_t)/r_top*r_par - i_dac*r_par, with r_par = r_top||r_t. Both terms
-* scale with a resistor times iref, like the 0.4 V that sets vb_cb below vcc, so a code
+* scale with a resistor times iref, like the 0.33 V that sets vb_cb below vcc, so a code
 * keeps its offset over the corners.
 xr_top s0 vtune gnd rppd w=1u l=11.5u b=0   ; 3.0 kohm, code 16 near vb_cb
 xr_t vtune s_t gnd rppd w=1u l=8.4u b=0     ; 2.2 kohm

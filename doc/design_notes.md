@@ -325,8 +325,14 @@ from every supply, entry within 9.5 to 10.0 ns, and no base-emitter junction bel
 
 ## CPU time
 
-The whole `signoff run signoff/korwa.toml` on 8 cores took 17 min of wall time and 117 min of
-CPU: 16 min for the specification's rows and 2 min for the two planted faults. A harmonics run (8 ns) takes 1 to 2 min, a wake-up
-corner about 9 min (its three decks run side by side), a power-down corner about 11 min (36 ns),
-and the noise and operating-point benches under a minute. On 2 cores the same run needs about
-60 min of wall time, inside the plan's 110 min.
+The clean-clone CI run of this design (`.ci/run` on 8 cores, 22 December 2026) took 28.5 min of
+wall time and 193 min of CPU. The macro's rows took 23 min (`signoff run signoff/korwa.toml`,
+1391 s, with the core extracted) and its two planted faults 3 min; `signoff/stack_core.toml`
+(DRC, LVS, extraction, the core's own output row at four corners and its layout fault) took
+about 2.5 min. An earlier clean-clone run of the same rows took 1276 s, so the spread from run
+to run is about 10%. A harmonics run (8 ns) takes 1 to 2 min, a wake-up corner 5 to 6 min (its
+three decks side by side), a power-down corner about 10 min (36 ns), the trim bench about
+3 min (three codes side by side), the stability and trap benches a few seconds, and the noise
+and operating-point benches under a minute. `make trim` (32 codes) takes 14 min on 8 cores;
+the crossings took about 3 min for the operating-point and harmonics runs and 10 min for the
+power-down runs.
