@@ -186,7 +186,8 @@ sequence, the Vtune offset DAC and the reference for the CE pair.
   0.295 V below VCC at fast, under the 0.3 V row; vb_cb came down 16 mV (0.305 V at fast). The
   crossings below then gave 0.277 V for Vtune with bcs resistors and slow transistors at
   -40 C, and 0.294 V at fast and 125 C on 2.7 V, so vb_cb and Vtune came down another
-  30 mV or so (the reference's resistor from 22.6 to 25 um, its copies with it).
+  10 to 16 mV (the reference's resistor from 22.6 to 25 um, its copies with it): 0.316 V at
+  fast, 0.285 V for Vtune at that crossing.
 
 ## Re-centred doubler chain
 
@@ -315,7 +316,7 @@ slow and cold.
 | ss, bcs passives, -40 C, 2.7 V | 1.36 dBm | 37.0 dBc (2f0) | 44.2 mW | 0.285 V | 0.68 V |
 | ss, bcs passives, 125 C, 2.7 V | -3.74 dBm | 34.4 dBc (2f0) | 33.5 mW | 0.307 V | 0.74 V |
 
-The harmonics figures come from the netlist before the last 30 mV change of vb_cb (see the
+The harmonics figures come from the netlist before the last change of vb_cb (see the
 bias generator's notes); the headroom and VCE columns come after it. Every row of the
 specification holds at every crossing. The project's headroom row (0.3 V) misses at ss with
 bcs passives and -40 C, where Vtune sits 15 mV above vb_cb and 0.285 V below VCC; it is on the
