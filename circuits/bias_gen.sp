@@ -79,7 +79,7 @@ Cw_vr_fc vr_fc gnd 60f
 
 * VB_CE
 * gate reference is VBE of an Nx=2 pair plus the follower's own VGS, at 150 uA from a PMOS
-* copy of the vb_buf mirror, so Q1/Q2 idle near 75 uA a unit at every corner. From a resistor
+* on the pm_buf mirror below, so Q1/Q2 idle near 75 uA a unit at every corner. From a resistor
 * on vr the idle spread from 0.23 to 4.1 mA over the corners.
 xr_p_ce_s vcc s_p_ce gnd rppd w=2u l=15.07u b=0
 xm_p_ce g_ce pm_buf s_p_ce vcc sg13_hv_pmos w=48u l=1u ng=6 as=11p ad=10p ps=60u pd=54u
@@ -123,8 +123,8 @@ xm_pm_buf_off pm_buf en_v vcc vcc sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.6
 * replica's current through an eighth of its resistor, so it carries the filter's few nV
 * instead of the iref rail's noise: from the rail through a mirror, vb_buf had 30 nV/rtHz
 * at fast. The switch sits on the supply side: in power-down, where that gate is grounded,
-* a switch at the drain let VCC feed the gate's discharge through the channel (22 uA at fast
-* 13 ns after enable fell). Its drop lowers the current by about 2%.
+* a switch at the drain let VCC feed the gate's discharge through the channel (27 uA, fast,
+* drive off, 13 ns after enable fell). Its 11 mV drop lowers the current by about 3% (typical).
 xm_xs_buf s_xs pd_v vcc vcc sg13_hv_pmos w=200u l=0.45u ng=40 as=43p ad=42p ps=250u pd=245u
 xr_x_buf s_xs s_x_buf gnd rppd w=8u l=25u b=0
 xm_x_buf g_buf gf_cb s_x_buf s_x_buf sg13_hv_pmos w=128u l=1u ng=16 as=28p ad=27p ps=160u pd=150u
@@ -182,12 +182,12 @@ xr_o_cas o_cas vb_cas gnd rppd w=1u l=30.6u b=0
 xm_d_cas vb_cas pd_v gnd gnd sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 * 4 um, so the filter is down within a few ns of power-down: at 1 um it took 30 ns, and the
 * followers' and the vb_buf source's gates drew VCC through their channels while it fell
-* (6 uA 17 ns after enable fell, fast); off, it leaks 0.6 mV into the filter at fast
+* (6.3 uA 17 ns after enable fell, fast, drive off); off, it leaks 0.6 mV into the filter at fast
 xm_gd_cas gf_cas pd_v gnd gnd sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * VB_CB
 * about 0.33 V across 6.5 kohm at 50 uA, reproduced by a PMOS follower four times the replica's size
-* through a quarter of the resistance, so the follower's current tracks the drop itself
+* fed through 0.21 of that resistance, so its current, 4.8 times the replica's, tracks the drop
 xr_r_cb vcc k_cb gnd rppd w=1u l=25u b=0
 xm_r_cb k_cb g_cb g_cb k_cb sg13_hv_pmos w=16u l=1u ng=2 as=5.4p ad=3p ps=34u pd=17u
 xq_r_cb g_cb nbias e_r_cb gnd npn13G2 Nx=2

@@ -131,8 +131,8 @@ sequence, the Vtune offset DAC and the reference for the CE pair.
   switches, a 6 um latch. The row stays in the pending list.
 - **Vtune DAC.** The trim string set the follower's current, so 32 codes moved Vtune by only
   135 mV (R14). Vtune is now the vb_cb follower's twin plus an offset from five binary npn
-  sinks into a resistor pair, which scale like the drop that sets vb_cb: code 16 sits within
-  a few mV of vb_cb at every corner, at about 9.7 mV a code. A switch in a sink's base
+  sinks into a resistor pair, which scale like the drop that sets vb_cb: code 16 sits 12 mV
+  above vb_cb at typical (operating point of the final netlist), at about 9.7 mV a code. A switch in a sink's base
   left a set bit's sink on for tens of nanoseconds after enable, while its base discharged
   through a megohm pull-down; the switches now sit in the emitters, scaled with their sinks.
   A set bit's emitter then floated in power-down and was left 0.69 V above its falling base
@@ -171,7 +171,7 @@ sequence, the Vtune offset DAC and the reference for the CE pair.
     follower doubled and the RF decoupling resistor halved. With its switch at the drain, the
     extra gate on the vb_cb filter left that filter 8 mV low after fast charge at fast and the
     woken 4f0 0.137 dB off; in power-down VCC fed the gate's discharge through the channel
-    (22 uA 13 ns after enable fell, fast).
+    (27 uA 13 ns after enable fell, fast, drive off; 22.5 uA on the power-down bench).
   - The same at 200 uA: 14.2 nV/rtHz at fast, woken 4f0 within 0.03 dB.
   The second design with its switch moved to the supply side is kept: 11.9 nV/rtHz at fast,
   woken 4f0 within 0.036 dB at fast, wake-up settled in 10.2 ns.
