@@ -7,15 +7,41 @@ CONFIG := signoff/korwa.toml
 CORNER ?= typical
 BENCH ?= harmonics
 
-.PHONY: all build sim bench wakeup test trim signoff layout layout-png check clean
+.PHONY: all build sim bench wakeup test trim signoff layout layout-png wakeup-png check clean flow model-sweeps
 
 all: build
 
-build: build/wake_sequencer.vvp
+build: build/wake_sequencer.vvp build/wake_sequencer_cells.sp
 
-build/wake_sequencer.vvp: rtl/wake_sequencer.sv
+STDCELL := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
+SYNTH_LIB := $(STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
+
+# the sequencer on the kit's cells, for the power-down bench
+# Yosys's abc can hang with a long TMPDIR, so it gets /tmp.
+build/wake_sequencer.json: rtl/wake_sequencer.sv
 	mkdir -p build
-	iverilog -g2012 -o $@ $<
+	TMPDIR=/tmp yosys -q -p "read_liberty -lib $(SYNTH_LIB); read_slang $< --top wake_sequencer; \
+	  hierarchy -top wake_sequencer; synth -top wake_sequencer -flatten; dfflibmap -liberty $(SYNTH_LIB); \
+	  abc -liberty $(SYNTH_LIB); hilomap -singleton -hicell sg13g2_tiehi L_HI -locell sg13g2_tielo L_LO; \
+	  opt_clean; stat -liberty $(SYNTH_LIB); write_json $@; write_verilog -noattr build/wake_sequencer_cells.v"
+
+build/wake_sequencer_cells.sp: build/wake_sequencer.json tools/cells_spice.py
+	$(PYTHON) tools/cells_spice.py $< $(STDCELL)/spice/sg13g2_stdcell.spice --top wake_sequencer --out $@
+
+# the kit's Verilog model of each cell that the RTL instantiates, cut from its library at run time
+STDCELL_VERILOG := $(STDCELL)/verilog/sg13g2_stdcell.v
+RTL_CELLS := sg13g2_or2_1
+
+build/cells.v: $(STDCELL_VERILOG)
+	mkdir -p build
+	for cell in $(RTL_CELLS); do \
+	  awk -v cell=$$cell '$$1 == "module" && $$2 == cell { print "`timescale 1ns/10ps"; keep = 1 } \
+	    keep && !/^[ \t]*(specify|endspecify|\(.*=>)/ { print } $$1 == "endmodule" { keep = 0 }' $<; \
+	done > $@
+	grep -q "module sg13g2_or2_1" $@
+
+build/wake_sequencer.vvp: rtl/wake_sequencer.sv build/cells.v
+	iverilog -g2012 -s wake_sequencer -o $@ $^
 
 # one run at typical, 78.5 GHz and 0 dBm: spectrum, DC power and build/sim/output.png
 sim:
@@ -47,6 +73,11 @@ build/gds/stack_core.gds: layout/stack_core.py
 layout-png: layout
 	$(KLAYOUT_PYTHON) layout/plot_core.py build/gds/stack_core.gds doc/stack_core.png
 
+# the datasheet's wake-up plot, from the slow corner's run of the last signoff run
+wakeup-png:
+	$(PYTHON) tools/plot_wakeup.py build/signoff/korwa/spec/wakeup/slow --phase after_edge \
+	  --title "slow corner, enable 0.1 ns after a rising clock edge" --out doc/wakeup.png
+
 # everything CI runs: build, unit tests, the drawn core, then every sign-off configuration
 check: build test layout
 	for config in signoff/*.toml; do \
@@ -56,3 +87,11 @@ check: build test layout
 
 clean:
 	rm -rf build
+
+# the wake-up sequencer through the stock OpenROAD flow, into build/flow
+flow:
+	$(PYTHON) benches/flow.py
+
+# the Verilog-A model fitted at each corner, swept over input power and frequency, into doc/model_sweeps.md
+model-sweeps: build
+	$(PYTHON) tools/model_sweeps.py

@@ -11,11 +11,33 @@ lvcc vcc_pad vcc_b 0.5n
 rvcc vcc_b vcc 0.2
 vvddd vddd 0 {vddd}
 
-* ENABLE FALLS AT T_OFF, IREF WITH IT
-venable enable 0 pwl(0 {vddd} {t_off-10p} {vddd} {t_off+10p} 0)
-xbuf_bias_en bias_en enable vddd 0 sg13g2_buf_4
-xbuf_fast_charge fast_charge 0 vddd 0 sg13g2_buf_4
+* SEQUENCER ON THE KIT'S CELLS, CLOCK RUNNING
+* enable falls at t_off, iref with it. The clock has 50 ps edges: with 20 ps edges the time
+* step collapsed at the end of a clock edge in a cold core npn at fast, 2.4 ns after enable fell.
+vclk clk_src 0 pulse(0 {vddd} 0.4n 50p 50p 1.2n 2.5n)
+rclk clk_src clk 50
+vrst rst_src 0 {vddd}
+rrst rst_src rst_n 50
+venable enable_src 0 pwl(0 {vddd} {t_off-10p} {vddd} {t_off+10p} 0)
+renable enable_src enable 50
 iiref vcc iref pwl(0 50u {t_off-10p} 50u {t_off+40p} 0)
+.include $ROOT/build/wake_sequencer_cells.sp
+xseq clk rst_n enable bias_en_q fast_charge_q ready_q vddd 0 wake_sequencer
+xbuf_bias_en bias_en bias_en_q vddd 0 sg13g2_buf_4
+xbuf_fast_charge fast_charge fast_charge_q vddd 0 sg13g2_buf_4
+xbuf_ready ready ready_q vddd 0 sg13g2_buf_4
+
+* The run starts awake and ready, so every flop holds 1 (synchronizer released, count at its
+* end). The operating point fails at fast unless the flops and the sequencer's outputs are
+* given their states.
+.ic v(bias_en_q)={vddd} v(fast_charge_q)=0 v(ready_q)={vddd} v(bias_en)={vddd} v(fast_charge)=0
+.ic v(xseq.xff_sync_0.net5)={vddd} v(xseq.xff_sync_0.net2)=0
+.ic v(xseq.xff_released.net5)={vddd} v(xseq.xff_released.net2)=0
+.ic v(xseq.xff_count_0.net5)={vddd} v(xseq.xff_count_0.net2)=0
+.ic v(xseq.xff_count_1.net5)={vddd} v(xseq.xff_count_1.net2)=0
+.ic v(xseq.xff_count_2.net5)={vddd} v(xseq.xff_count_2.net2)=0
+.ic v(xseq.xff_charge_done.net5)={vddd} v(xseq.xff_charge_done.net2)=0
+.ic v(xseq.xff_ready.net5)={vddd} v(xseq.xff_ready.net2)=0
 
 * DRIVE
 vin src 0 dc 0 sin(0 0.6325 {fin} 0 0 0)
@@ -35,35 +57,41 @@ let step = period/200
 tran $&step 30n 0 $&step
 linearize
 
-* SUPPLY CURRENTS, EACH AVERAGED OVER THE INPUT PERIOD ENDING AT EVERY SAMPLE
+* SUPPLY CURRENTS
+* VCC is averaged over the input period ending at each sample. vddd carries the clock's edges,
+* so it is averaged over two clock periods (5 ns, exactly 19625 samples) centred on each sample.
 let ivcc = -i(vvcc)*1e6
 let iddd = -i(vvddd)*1e6
 let last = length(time) - 1
-let t_late = time[200,$&last]
-let settled_from = 30n - 200*period
-foreach supply ivcc iddd
-  let charge = integ($supply)
-  let early = last - 200
-  let mean_$supply = (charge[200,$&last] - charge[0,$&early])/period
-end
+let early = last - 200
+let t_vcc = time[200,$&last]
+let charge = integ(ivcc)
+let mean_vcc = (charge[200,$&last] - charge[0,$&early])/period
+let clocks = 19625
+let early = last - clocks
+let t_iddd = time[$&clocks,$&last] - clocks*step/2
+let charge = integ(iddd)
+let mean_iddd = (charge[$&clocks,$&last] - charge[0,$&early])/(clocks*step)
 
 * SETTLED CURRENT
-* read over the last 200 input periods, from 16.8 ns after enable falls; entry_ns below must
-* end before then
+* VCC over the last 200 input periods and vddd over the last four clock periods, from about
+* 17 ns after enable falls; entry_ns below must end before then
+let settled_from = 30n - 200*period
 meas tran vcc_settled avg ivcc from=$&settled_from to=30n
-meas tran ddd_settled avg iddd from=$&settled_from to=30n
+meas tran ddd_settled avg iddd from=20n to=30n
 let ipd = vcc_settled + ddd_settled
 echo "ipd_ua = $&ipd"
 echo "ipd_vcc_ua = $&vcc_settled"
 echo "ipd_vddd_ua = $&ddd_settled"
 
 * ENTRY: LAST TIME A SUPPLY IS MORE THAN 5 UA FROM ITS SETTLED CURRENT
-let count = vector(length(t_late))
-let off_vcc = abs(mean_ivcc - vcc_settled) gt 5
+let off_vcc = abs(mean_vcc - vcc_settled) gt 5
 let off_iddd = abs(mean_iddd - ddd_settled) gt 5
 foreach supply vcc iddd
+  let times = t_$supply
+  let count = vector(length(times))
   let k = vecmax(off_$supply * count)
-  let entry = (t_late[k] - 3n)*1e9
+  let entry = (times[k] - 3n)*1e9
   echo "entry_ns = $&entry"
   echo "entry_ns_$supply = $&entry"
 end

@@ -265,3 +265,95 @@ decks of its own (R22 to R29).
      - Not changed: more units a side would add input capacitance and a new layout for a
        model-range question; the driven VCE rows hold the units out of saturation.
      - ``driven_vce_q12``.
+
+Review of the model, sequencer and flow plan
+--------------------------------------------
+
+The plan for the Verilog-A model, the clock gate, the sequencer's bench and reset test, the
+OpenROAD flow, the power-down run with the synthesised sequencer and the phase-noise estimate
+was read by one reviewer who had only the specification, the requirements of these parts and
+the plan. The reviewer worked cases in Icarus, OpenVAF, ngspice and the stock flow (R30 to R38).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R30
+     - With the planned AND clock gate, enable in the clock's high phase passes a runt that
+       counts as the first synchroniser edge. Fast charge then ends 8.8 to 11.2 ns and ready
+       rises 18.8 to 21.2 ns after enable, so the two wake-up phases no longer hold the extremes
+       and the shorter fast charge is never run on the transistors.
+     - serious
+     - The gate holds the clock high while enable or reset is low (the kit's OR cell on clk and
+       the inverted clear), so wake-up starts on a whole rising edge. Fast charge ends 10.0 to
+       12.5 ns and ready rises 20.0 to 22.5 ns after enable (Icarus sweep of the enable phase),
+       as the plan's table has it, and the wake-up bench's two phases again hold the extremes.
+       A run of the AND gate at slow with enable 0.05 ns before a falling edge ended fast
+       charge at 8.9 ns and missed the project row on the woken 4f0 phase (1.08 deg).
+     - ``wakeup``, ``ready_after_settle``, ``wakeup_end_phase`` at every corner;
+       ``sequencer_bench``.
+   * - R31
+     - In the RTL, flops that start unknown with enable low see no falling edge on their clear
+       when reset is pulled low, so the reset test reports unknown outputs on a correct design.
+     - moderate
+     - The reset test runs on the synthesised netlist with the kit's cell models, where the
+       clear is level-sensitive, and watches the outputs for ten cycles after enable.
+     - ``sequencer_reset``.
+   * - R32
+     - An envelope of sqrt(2 LP(v^2)) stops ngspice at zero drive, and a first-order envelope
+       filter of three periods leaves 1.3% ripple that turns into spurious 2f0 and 6f0 at
+       -31.5 dBc, close to the real rejection.
+     - moderate
+     - Floored square roots and a quadrature envelope in the model.
+     - ``model`` bench at every corner; the model sweeps.
+   * - R33
+     - The tanks' centres and Q cannot come from a networks-only AC run, because the extracted
+       core's capacitances tune them, and a fit that includes the 0 dBm point makes the
+       agreement row true by construction.
+     - moderate
+     - The tanks are fitted from an AC run of the biased macro with the extracted core; the
+       drive fit uses other input powers and the agreement is judged at 0 dBm.
+     - ``model_agreement`` at every corner.
+   * - R34
+     - The plan's CPU budget left out the model fault's reruns and underrated the standard
+       cells in the power-down run (322 PSP devices, +64% on a power-down corner), for about
+       287 CPU-minutes, near 42 min on 8 cores.
+     - serious
+     - The model's fit drives run on the RF blocks alone with their bias held at the whole
+       macro's operating point, bias settling comes from a short coarse-step run, and the
+       CPU time of each bench was measured again (design notes, CPU time).
+     - The clean-clone CI run's wall time.
+   * - R35
+     - A step inside a running transient sits in the stack's thermal drift (about 0.07 deg/ns
+       after 8 ns), so before-and-after windows carry close to 100% error.
+     - moderate
+     - One run a node with the offset held from the start, against an unstepped run in the same
+       window, which also counts the thermal response that belongs at 1 MHz.
+     - ``phase_noise`` (stretch).
+   * - R36
+     - The operating point with enable high leaves the sequencer's flops in a wake-up state, so
+       power-down would start from inside fast charge.
+     - moderate
+     - The power-down deck sets every flop and the sequencer's outputs to the ready state.
+     - ``powerdown_entry`` and ``reverse_vbe`` at every corner.
+   * - R37
+     - Yosys's write_spice writes cell pins in Liberty order with no supplies, which miswires the
+       kit's subcircuits.
+     - minor
+     - A script writes the netlist in the kit's subcircuit pin order and fails on an unknown
+       cell or an undriven pin.
+     - ``powerdown`` at every corner; the script's own test.
+   * - R38
+     - The flow had no floorplan (the stock power grid stops on a small die) and no stated way
+       of reading parasitics; the routed block also holds clock and port buffers that the
+       synthesised netlist of the power-down run lacks.
+     - minor
+     - A fixed die with the core on whole rows; the timing script reads the flow's SPEF with one
+       library corner at a time. The routed buffers are static in power-down and add leakage
+       only, so the power-down run keeps the synthesised netlist.
+     - ``sequencer_routed``, ``sequencer_setup``, ``sequencer_hold``.

@@ -16,6 +16,7 @@ module wake_sequencer #(
     localparam int COUNT_BITS = $clog2(READY_CYCLES + 2);
 
     logic                  clear_n;
+    logic                  gated_clk;
     logic [1:0]            sync;
     logic                  released;
     logic [COUNT_BITS-1:0] count;
@@ -28,8 +29,19 @@ module wake_sequencer #(
     assign bias_en     = clear_n;
     assign fast_charge = clear_n & ~charge_done;
 
+    // CLOCK GATE
+    // The clock is held high while enable or reset is low, so wake-up starts
+    // on a whole rising edge and no runt reaches the synchronizer. The kit's
+    // integrated clock gate still toggles its own clock inverters when gated,
+    // about 5.6 uA from vddd at the fast corner, so a plain OR is used.
+    sg13g2_or2_1 clock_gate (
+        .X(gated_clk),
+        .A(clk),
+        .B(~clear_n)
+    );
+
     // RESET SYNCHRONIZER
-    always_ff @(posedge clk or negedge clear_n) begin
+    always_ff @(posedge gated_clk or negedge clear_n) begin
         if (!clear_n)
             sync <= 2'b00;
         else
@@ -42,7 +54,7 @@ module wake_sequencer #(
     // These flops share the asynchronous clear with the synchronizer but hold
     // their cleared value until it releases, so a recovery violation on the
     // enable edge cannot disturb them.
-    always_ff @(posedge clk or negedge clear_n) begin
+    always_ff @(posedge gated_clk or negedge clear_n) begin
         if (!clear_n) begin
             count       <= '0;
             charge_done <= 1'b0;

@@ -1,0 +1,21 @@
+# CLOCK
+create_clock -name clk -period 2.5 [get_ports clk]
+
+# DERATE
+set_timing_derate -early 0.95
+set_timing_derate -late 1.05
+
+# PORTS
+set_driving_cell -lib_cell sg13g2_buf_4 -pin X [all_inputs]
+set_load 0.01 [all_outputs]
+set_output_delay -clock clk -max 0.5 [all_outputs]
+set_output_delay -clock clk -min 0.0 [all_outputs]
+
+# ASYNCHRONOUS INPUTS
+# Enable and reset reach the registers only through their asynchronous clears,
+# the clock gate and the reset synchroniser, so no edge of clk times them. They
+# keep a bound of one period to every clear, the gate and the outputs; hold and
+# removal against clk do not apply.
+set asynchronous_inputs [get_ports {rst_n enable}]
+set_max_delay 2.5 -ignore_clock_latency -from $asynchronous_inputs
+set_false_path -hold -from $asynchronous_inputs

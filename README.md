@@ -27,7 +27,8 @@ the output. A bias generator with a trimmed Vtune, power-down switches with fast
 | pd_switch | `circuits/pd_switch.sp` | 1.2 V to VCC level shifters for bias_en and fast_charge, ctr and cascode discharge switches |
 | networks | `circuits/networks.sp` | lumped baluns (k = 0.75, asymmetric capacitances), chokes, matching, 2f0 reflector and trap, damped decoupling |
 | korwa | `circuits/korwa.sp` | top level wiring |
-| wake_sequencer | `rtl/wake_sequencer.sv` | SystemVerilog sequencer, 400 MHz |
+| wake_sequencer | `rtl/wake_sequencer.sv`, placed and routed by `flow/` | SystemVerilog sequencer, 400 MHz, clock held by the kit's OR2 while enable is low |
+| model | `model/korwa.va` | Verilog-A model of the whole macro, compiled with OpenVAF and fitted at each corner by `benches/model.py` |
 
 Inductors and baluns are lumped models with Q = 12 at the centre of their own band. Every
 transistor, resistor and capacitor of the blocks is a device of the IHP SG13G2 kit; plain
@@ -114,7 +115,8 @@ transistors) were run once outside CI; their figures are in the design notes.
 
 ## Running it
 
-The project needs ngspice 45 with XSPICE `d_cosim`, Icarus Verilog 13, the IHP SG13G2 kit under
+The project needs ngspice 45 with XSPICE `d_cosim`, Icarus Verilog 13, Yosys with `read_slang`,
+OpenVAF, OpenROAD with the OpenROAD flow scripts under `$FLOW_HOME`, the IHP SG13G2 kit under
 `$PDK_ROOT`, Python 3 with numpy, scipy, matplotlib and pytest, the klayout Python module (the machine's
 `$PYTHON_EXE`) for the drawn core, and the `signoff` command, which judges every
 row of the specification. Only a run whose last line reads `SIGNOFF PASS` is signed off; a run
@@ -136,16 +138,23 @@ The main job for a first look is `make sim`: one run of the whole macro at typic
 a plot of the output waveform and spectrum in `build/sim/output.png`. Other targets: `make bench
 BENCH=name CORNER=corner` runs one bench at one corner through signoff, `make wakeup` the
 wake-up bench, `make trim` the whole Vtune trim search (not part of CI; its table is
-`doc/trim_search.txt`), and `make layout-png` redraws `doc/stack_core.png`.
+`doc/trim_search.txt`), `make model-sweeps` the model's input-power and frequency sweeps at
+every corner (not part of CI; `doc/model_sweeps.md`), `make flow` the sequencer's place and
+route, and `make layout-png` and `make wakeup-png` redraw the datasheet's plots.
 
 ## Layout of the repository
 
 - `circuits/`: one SPICE subcircuit a block, with the reasons for the sizes beside the devices.
-- `benches/`: ngspice decks of the benches, and the wake-up command bench.
+- `benches/`: ngspice decks of the benches, the command benches (wake-up, trim, model,
+  phase noise, flow, sequencer) and the sequencer's Icarus testbenches in `benches/sequencer/`.
 - `measure/`: the harmonic, wake-up and phase-noise measurement in Python, with its tests in
   `tests/`.
 - `rtl/`: the wake-up sequencer.
+- `flow/`: the sequencer's configuration for the stock OpenROAD flow (`make flow`).
+- `model/`: the Verilog-A model.
 - `signoff/`: the sign-off configuration, the locked limits and the pending list.
 - `layout/`: the klayout.db script that draws the stacked doubler core, and its plot script.
-- `tools/`: the Vtune trim search and the one-run `make sim` job.
-- `doc/`: the design review table and the design notes.
+- `tools/`: the Vtune trim search, the model sweeps, the netlist writer for the synthesised
+  sequencer, the wake-up plot and the one-run `make sim` job.
+- `doc/`: the datasheet, the design review table, the design notes, the trim table and the model
+  sweeps.

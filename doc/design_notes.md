@@ -300,6 +300,79 @@ once, on the axis, which took them from 7.3 to 4.8 fF. The extraction (capacitan
   too, so the trap bench drives vcc and b6 with the same AC voltage as quad instead of
   reading the trap's current in series.
 
+## Clock gate and the clocked sequencer in power-down
+
+- **The kit's clock gate in power-down.** The plan gated the 400 MHz clock with the kit's
+  integrated clock gate while enable is low. A run of sg13g2_slgcp_1 alone (ngspice, ff MOS,
+  125 C, vddd 1.32 V, clock through 50 ohm with 20 ps edges, GATE and SCE low) drew 5.6 uA from
+  vddd, because its two clock inverters toggle whatever GATE is. That alone exceeds the 5 uA
+  limit. A NAND2 with one input held low drew 3.4 nA in the same run, so the clock is stopped
+  at its root by a plain gate.
+- **Runts from an AND gate.** The first gate was the kit's AND2 on clk and the clear. Enable
+  landing in the clock's high phase then passes a runt that counts as the first synchronizer
+  edge: fast charge ended 8.8 to 11.2 ns after enable instead of 10.0 to 12.5 ns. At slow, a
+  wake-up run with enable 0.05 ns before a falling edge ended fast charge at 8.9 ns, left the
+  vb_cas filter 4.6 mV off at 20 ns and the woken 4f0 1.08 deg off the always-on run, which
+  misses the project row of 1 deg. The gate is now the kit's OR2 on clk and the inverted clear,
+  which holds the clock high while enable or reset is low, so wake-up starts on a whole rising
+  edge. The same run at slow then gave fast charge ending at 10.17 and 12.52 ns, settling at
+  11.0 ns and 0.90 deg, as before the gate.
+- **Operating point with the gate-level sequencer.** With the synthesised sequencer driving
+  bias_en and fast_charge, the power-down deck found no operating point at fast (dynamic and
+  true gmin stepping and source stepping failed, NaN in the HBT self-heating). The same deck
+  with the sequencer present but not driving the macro solved at once. Setting the flops' state
+  alone did not help; setting the sequencer's outputs and the macro's control inputs as well
+  (`.ic`, released at the start of the transient) did. The run starts awake and ready, with
+  every flop at 1.
+- **Clock edges and the time step.** With 20 ps clock edges the power-down run at fast stopped
+  at 5.42 ns, the end of a rising clock edge, with the time step collapsing in a core npn that
+  was cooling after power-down. `rshunt`, `gmin`, `abstol` and `vntol` did not help; 50 ps
+  edges did.
+- **Supply current with a clock.** The vddd current carries the clock edges, so its average
+  over one input period left the 5 uA band at every clock edge and the entry time read the end
+  of the record. vddd is now averaged over two whole clock periods and its settled value over
+  the last four.
+- **Power-down current.** With the synthesised sequencer clocked at 400 MHz the power-down
+  current at fast is 2.46 uA (1.44 uA from VCC and 1.02 uA from vddd, mostly the cells'
+  leakage at 125 C), against 1.61 uA from the analog part alone.
+
+## Model, phase noise and flow
+
+- **Bias of the model's fit runs.** The model's drive runs simulate the RF blocks alone, with
+  each bias node fed from the whole macro's operating point at that corner. With the nodes held
+  by stiff sources the model came out 1.4 dB high at slow_hot against the whole macro, because
+  the bias sags under drive. Each node is now fed through the bias blocks' own output
+  resistance, measured at 1 kHz on the same netlist, and the agreement at 0 dBm is within
+  0.1 to 0.5 dB at every corner (model bench).
+- **Envelope at zero drive.** The model's amplitude detector divides by the envelope; without a
+  floor under every square root ngspice stopped at the start of the drive. The detector is a
+  quadrature envelope (u^2 plus the slope's square over the measured frequency squared), which
+  also leaves no 2f0 ripple to turn into spurious harmonics.
+- **Unwanted harmonics in the model.** The first model carried odd leakage only through a weak
+  mid-to-quad path, and its rejection at rf_out was 6 to 44 dB more optimistic than the
+  transistors' at 0 dBm. Each of f0, 2f0, 3f0 and 5f0 now has an output current fitted against
+  drive from the same block runs, less what the chain itself puts out; at 0 dBm the model's
+  rejection is within 0.1 to 3.1 dB of the whole macro's at typical and slow_hot. These paths
+  are fitted at 78.5 GHz only, so over frequency they follow drive alone (model sweeps).
+- **Phase sensitivity by a step in one run.** A 2 mV step on vb_ce at 4 ns moved the 4f0 phase
+  by -0.77 deg 4 ns later and -0.82 deg 8.5 ns later, because the stack heats or cools after
+  the step, and the unstepped phase still drifted about 0.05 deg/ns at 13 ns. The bench now
+  runs each node in its own run with a 1 mV offset held from the start, against an unstepped
+  run in the same window; a 2 mV offset from the start gave -0.818 deg on vb_ce, the settled
+  value of the in-run step. The thermal response belongs in the figure at 1 MHz.
+- **Added phase noise.** The estimate is -146.1 dBc/Hz at 1 MHz at typical, against the
+  stretch row's -150 dBc/Hz. vb_ce alone gives -146.2 dBc/Hz (8.05 nV/rtHz at a sensitivity of
+  -8.6 rad/V); the other five nodes lie at -165 dBc/Hz or below. vb_ce is the class-C base
+  bias of the CE pair and sets its conduction angle. Reversing all six offsets
+  together moved the phase 5.6% less than the six single-node figures predict, so the sum is
+  slightly pessimistic. The row gates nothing and is left as measured.
+- **Flow report hang.** The clock tree builder added a dummy load whose output is unconnected,
+  and the flow's final clock picture then never finished (GUI-0111). The tree is built with the
+  stock arguments and `-dont_use_dummy_load`.
+- **Core snapped below 100 um.** The floorplan snapped the core's lower edge up to whole rows and
+  left it 98.28 um tall, which the power ring refuses. Die and core edges now sit on the site,
+  track and row grids.
+
 ## Crossings
 
 Outside CI, the operating-point and harmonics benches (78.5 GHz) and the noise and power-down
