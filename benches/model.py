@@ -18,6 +18,7 @@ from scipy.optimize import least_squares
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from measure import harmonics, read_wrdata, to_dbm  # noqa: E402
+from tools.ngspice import write_spiceinit  # noqa: E402
 
 F_IN = 19.625e9
 SOURCE_OHMS = 50.0
@@ -43,15 +44,6 @@ T_CHARGE = 12.5e-9
 SETTLE_STOP = 25e-9
 UNWANTED = (1, 2, 3, 5)
 
-SPICEINIT = """set num_threads=1
-set ng_nomodcheck
-set numdgt=10
-set norefvalue
-osdi {pdk}/libs.tech/ngspice/osdi/psp103.osdi
-osdi {pdk}/libs.tech/ngspice/osdi/psp103_nqs.osdi
-osdi {pdk}/libs.tech/ngspice/osdi/r3_cmc.osdi
-osdi {pdk}/libs.tech/ngspice/osdi/mosvar.osdi
-"""
 
 
 class FitError(RuntimeError):
@@ -488,8 +480,7 @@ def run_all(folder, jobs):
 
 def characterize(folder, extra=()):
     """Block runs and the 0 dBm whole-macro reference of this corner; extra whole-macro runs on request."""
-    pdk = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2"
-    (folder / ".spiceinit").write_text(SPICEINIT.format(pdk=pdk))
+    write_spiceinit(folder)
     networks = {
         "network_mid": network_deck(folder, "network_mid", "xdut.xrf.mid", BANDS["mid"]),
         "network_quad": network_deck(folder, "network_quad", "xdut.xrf.quad", BANDS["quad"]),

@@ -14,6 +14,7 @@ import numpy as np
 ROOT = Path.cwd()
 sys.path.insert(0, str(ROOT))
 from measure import added_phase_noise_dbc_hz, harmonics, phase_sensitivity, read_wrdata, settled_point, wrap_degrees  # noqa: E402
+from tools.ngspice import write_spiceinit  # noqa: E402
 
 F_IN = 19.625e9
 NODES = ["vb_ce", "vb_cas", "vb_cb", "vtune", "vb_buf", "vb_bcas"]
@@ -24,15 +25,6 @@ PERIODS = 12
 PARTS = 3
 T_STOP = T_WINDOW + PERIODS / F_IN + 10e-12
 
-SPICEINIT = """set num_threads=1
-set ng_nomodcheck
-set numdgt=10
-set norefvalue
-osdi {pdk}/libs.tech/ngspice/osdi/psp103.osdi
-osdi {pdk}/libs.tech/ngspice/osdi/psp103_nqs.osdi
-osdi {pdk}/libs.tech/ngspice/osdi/r3_cmc.osdi
-osdi {pdk}/libs.tech/ngspice/osdi/mosvar.osdi
-"""
 
 
 # DECKS
@@ -155,8 +147,7 @@ def phase_change(record, reference):
 def main():
     began = time.monotonic()
     folder = Path(os.environ["SIGNOFF_DIR"])
-    pdk = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2"
-    (folder / ".spiceinit").write_text(SPICEINIT.format(pdk=pdk))
+    write_spiceinit(folder)
 
     # Each offset is held from the start, so the stack's self-heating settles with it. A step within
     # a run took some 8 ns to settle through the self-heating, too long for six nodes in one run.

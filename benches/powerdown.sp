@@ -54,7 +54,7 @@ set num_threads=1
 * 200 time steps an input period, so a period's average is a whole number of samples
 let period = 1/19.625e9
 let step = period/200
-tran $&step 30n 0 $&step
+tran $&step 22n 0 $&step
 linearize
 
 * SUPPLY CURRENTS
@@ -74,11 +74,11 @@ let charge = integ(iddd)
 let mean_iddd = (charge[$&clocks,$&last] - charge[0,$&early])/(clocks*step)
 
 * SETTLED CURRENT
-* VCC over the last 200 input periods and vddd over the last four clock periods, from about
-* 17 ns after enable falls; entry_ns below must end before then
-let settled_from = 30n - 200*period
-meas tran vcc_settled avg ivcc from=$&settled_from to=30n
-meas tran ddd_settled avg iddd from=20n to=30n
+* VCC over the last 100 input periods and vddd over the last two clock periods, from about
+* 14 ns after enable falls; entry_ns below must end before then
+let settled_from = 22n - 100*period
+meas tran vcc_settled avg ivcc from=$&settled_from to=22n
+meas tran ddd_settled avg iddd from=17n to=22n
 let ipd = vcc_settled + ddd_settled
 echo "ipd_ua = $&ipd"
 echo "ipd_vcc_ua = $&vcc_settled"

@@ -11,6 +11,7 @@ import numpy as np
 ROOT = Path.cwd()
 sys.path.insert(0, str(ROOT))
 from measure import MeasurementError, read_wrdata, settle_time, settled_point, sliding_fourth, wrap_degrees  # noqa: E402
+from tools.ngspice import write_spiceinit  # noqa: E402
 
 F_IN = 19.625e9
 T_ENABLE = 3.01e-9
@@ -31,15 +32,6 @@ FILTER_NODES = ["xbg.gf_ce", "xbg.gf_cas", "gf_cb", "xbg.gf_buf", "xbg.gf_bc"]
 # the megohm filters, which fast charge sets; gf_ce and gf_buf only decouple RF
 CHARGED = ["gf_cas", "gf_cb", "gf_bc"]
 
-SPICEINIT = """set num_threads=1
-set ng_nomodcheck
-set numdgt=10
-set norefvalue
-osdi {pdk}/libs.tech/ngspice/osdi/psp103.osdi
-osdi {pdk}/libs.tech/ngspice/osdi/psp103_nqs.osdi
-osdi {pdk}/libs.tech/ngspice/osdi/r3_cmc.osdi
-osdi {pdk}/libs.tech/ngspice/osdi/mosvar.osdi
-"""
 
 
 def probes(always_on=True):
@@ -111,9 +103,8 @@ def crossing(time, values, level, rising, after=0.0):
 
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
-    pdk = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2"
     vddd = float(os.environ["SIGNOFF_VDDD"])
-    (folder / ".spiceinit").write_text(SPICEINIT.format(pdk=pdk))
+    write_spiceinit(folder)
 
     decks = {"reference": write_deck(folder, "reference", True, 0.4e-9, REF_STOP)}
     for name, delay in PHASES.items():

@@ -16,6 +16,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 import model  # noqa: E402
 from measure import read_wrdata  # noqa: E402
+from tools.ngspice import write_spiceinit  # noqa: E402
 
 import matplotlib  # noqa: E402
 matplotlib.use("Agg")
@@ -61,11 +62,10 @@ def main():
 
     # DECKS
     jobs = {}
-    pdk = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2"
     for corner, (folder, result) in fits.items():
         edges = folder / "band_edges"
         edges.mkdir(exist_ok=True)
-        (edges / ".spiceinit").write_text(model.SPICEINIT.format(pdk=pdk))
+        write_spiceinit(edges)
         # the corner's own header and extracted netlist, as the bench had them
         os.environ["SIGNOFF_HEADER"] = str(folder / "header.spice")
         os.environ["SIGNOFF_NETLIST"] = str(folder / "cells.spice")

@@ -12,6 +12,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 from measure import harmonics, read_wrdata, rejection_dbc, wrap_degrees  # noqa: E402
+from tools.ngspice import spiceinit  # noqa: E402
 
 PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
 F_IN = 19.625e9
@@ -40,15 +41,7 @@ TYPICAL = f""".lib {PDK}/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
 # (R_s1 from n_s1 to ctr, R_s2 from n_s2 to e5)
 HALVES = ["v(xdut.xrf.xsb.n_s1)", "v(xdut.ctr)", "v(xdut.xrf.xsb.n_s2)", "v(xdut.xrf.e5)"]
 
-SPICEINIT = f"""set num_threads=1
-set ng_nomodcheck
-set norefvalue
-set numdgt=12
-osdi {PDK}/libs.tech/ngspice/osdi/psp103.osdi
-osdi {PDK}/libs.tech/ngspice/osdi/psp103_nqs.osdi
-osdi {PDK}/libs.tech/ngspice/osdi/r3_cmc.osdi
-osdi {PDK}/libs.tech/ngspice/osdi/mosvar.osdi
-"""
+SPICEINIT = spiceinit(digits=12)
 
 
 def chosen_code():
