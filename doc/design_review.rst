@@ -324,9 +324,11 @@ the plan. The reviewer worked cases in Icarus, OpenVAF, ngspice and the stock fl
        cells in the power-down run (322 PSP devices, +64% on a power-down corner), for about
        287 CPU-minutes, near 42 min on 8 cores.
      - serious
-     - The model's fit drives run on the RF blocks alone with their bias held at the whole
-       macro's operating point, bias settling comes from a short coarse-step run, and the
-       CPU time of each bench was measured again (design notes, CPU time).
+     - The model's fit drives run on the RF blocks alone, fed from the whole macro's operating
+       point, and bias settling comes from a short coarse-step run (3.2 to 4 CPU-min a
+       corner); the power-down record is cut from 30 to 22 ns and its rows start first. Not
+       met: the clean-clone CI run takes about 45 min on 8 cores, set by the power-down runs
+       with the gate-level sequencer (design notes, CPU time).
      - The clean-clone CI run's wall time.
    * - R35
      - A step inside a running transient sits in the stack's thermal drift (about 0.07 deg/ns

@@ -48,7 +48,39 @@ networks are lumped models with inductor Q of 12 and balun coupling of 0.75.
 
 ## Results
 
-RESULTS_TABLE
+The figures come from the clean-clone CI run of 22 December 2026 (`.ci/run`, `signoff run
+signoff/korwa.toml` and `signoff run signoff/stack_core.toml` on commit cf06f00). In every
+transistor row the stacked doubler core is its capacitance-only extraction from the drawn
+layout and the other blocks are their transistor schematics with estimated wire loads. The
+sequencer is its RTL in co-simulation in the wake-up runs and its synthesised netlist on the
+kit's cells in the power-down runs.
+
+| Row | Limit | Worst | Where | From |
+|---|---|---|---|---|
+| 4f0 output at 76, 78.5 and 81 GHz | at least -8 dBm | -3.52 dBm | slow_hot, 76 GHz | transistors |
+| f0, 2f0, 3f0, 5f0 below 4f0 | at least 20 dBc | 27.2 dBc | slow, 81 GHz | transistors |
+| the same under mismatch, 10 samples | at least 20 dBc | 31.4 dBc | typical, 78.5 GHz | transistors |
+| DC power, driven | at most 60 mW | 54.2 mW | typical, 78.5 GHz | transistors |
+| power-down current, every supply, sequencer clocked | at most 5 uA | 3.08 uA | fast | transistors and cells |
+| wake-up, 4f0 within 1 dB and 10 deg | at most 20 ns | 11.0 ns | slow | transistors and RTL |
+| 4f0 woken from power-down | at least -8 dBm | -2.66 dBm | slow_hot | transistors and RTL |
+| spot noise at each bias and Vtune node, 1 MHz | at most 15 nV/rtHz | 11.9 nV/rtHz | fast | transistors |
+| model against transistors, 4f0 at 78.5 GHz | at most 1 dB | 0.46 dB | slow_hot | model and transistors |
+| sequencer self-checking bench | 0 failures | 0 | | RTL |
+| unknown outputs after reset | 0 | 0 | | synthesised netlist |
+| routed sequencer, DRC violations | 0 | 0 | | routed block |
+| setup slack, slow and fast libraries, 5% derate | at least 0 ns | 1.01 ns | slow library | routed block |
+| hold slack, slow and fast libraries, 5% derate | at least 0 ns | 0.12 ns | fast library | routed block |
+| efficiency, Pout/PDC (stretch) | at least 0.5% | 4.8% | typical | transistors |
+| added phase noise at 1 MHz (stretch) | below -150 dBc/Hz | -146.1 dBc/Hz, missed | typical | estimate from .noise |
+
+At typical and 78.5 GHz the output is +4.2 dBm for 54.2 mW from both supplies. The drawn core
+alone, with the other blocks as schematics, gives at least -2.63 dBm at 78.5 GHz at every corner
+(`signoff/stack_core.toml`, which also holds its DRC and LVS). The full table, with the
+project's own rows on headroom, stability, the 2f0 trap and thermal settling, is in the README.
+The added phase noise is an estimate: the spot noise of each bias node from .noise times the
+4f0 phase sensitivity to that node from transient runs, summed in power as if the nodes were
+uncorrelated. vb_ce gives nearly all of it.
 
 ## Wake-up
 
@@ -60,11 +92,11 @@ seventh. Enable falling, or reset, clears every flop and drops all three outputs
 
 | Event, from enable | Budget | Sequencer (Icarus, every enable phase) | Transistors |
 |---|---|---|---|
-| bias_en and fast_charge at the level shifters | 1 ns | at once | WAKE_LS |
+| bias_en and fast_charge | with enable | at once | |
 | synchroniser release | 7.5 ns | 2.5 to 5.0 ns | |
-| end of fast charge | 12.5 ns | 10.0 to 12.5 ns | WAKE_CHARGE |
-| 4f0 within 1 dB and 10 deg of the always-on run | 20 ns | | WAKE_SETTLE |
-| ready | after settling, 22.5 ns | 20.0 to 22.5 ns | WAKE_READY |
+| end of fast charge | 12.5 ns | 10.0 to 12.5 ns | 10.1 to 12.5 ns |
+| 4f0 within 1 dB and 10 deg of the always-on run | 20 ns | | 8.3 to 11.0 ns |
+| ready | after settling, 22.5 ns | 20.0 to 22.5 ns | 20.1 to 22.5 ns, at least 9.1 ns after settling |
 
 The transistor column comes from the wake-up bench (whole macro, RTL in co-simulation) with
 enable 0.1 ns after and 0.05 ns before a rising clock edge, which are the longest and shortest
@@ -77,13 +109,29 @@ synchroniser delays. The plot shows the slow corner, where 4f0 settles last.
 Vtune is set by five static trim pins. The code is chosen once at typical and 27 C by the trim
 search (`make trim`, table in `doc/trim_search.txt`), which picks the code with the best output
 rejection with a floor on 4f0, and is held at every corner and frequency. Code 16 puts the
-2f0 residual at quad at 0.18 mV. TRIM_AUTHORITY
+2f0 residual at quad at 0.18 mV. From code 16 the emitter 2f0 phase moves 21.5 deg down to
+code 0 and 19.5 deg up to code 31, against the 10 deg each way that the trim needs.
 
 ## Power-down
 
 In power-down the bias bases are pulled to ground, the ctr node and the buffer's cascode node
 are discharged, iref is off, and the sequencer's clock is stopped at its root by an OR gate,
-while the drive stays on. POWERDOWN_FIGURES
+while the drive stays on. Every supply is counted, and the clock runs at 400 MHz into the
+synthesised sequencer.
+
+| Corner | From VCC | From vddd | Total | Entry after enable falls |
+|---|---|---|---|---|
+| typical | 1.15 uA | 0.05 uA | 1.20 uA | 8.5 ns |
+| slow | 0.86 uA | 0.02 uA | 0.88 uA | 8.6 ns |
+| slow_hot | 2.30 uA | 0.08 uA | 2.38 uA | 9.9 ns |
+| fast | 2.05 uA | 1.03 uA | 3.08 uA | 9.0 ns |
+
+The current is read over the last 5 ns of a 22 ns record, where the VCC current is still
+falling slowly: at fast, the same circuit read 1.44 uA from VCC over the last 10 ns of a 30 ns
+record. The vddd current at fast is mostly the sequencer cells' leakage at 125 C.
+
+No npn sees more than 0.25 V of reverse base-emitter voltage on the power-down edge or in the
+hold (project row, at most 0.5 V).
 
 ## Model and sweeps
 
@@ -93,10 +141,20 @@ amplitude-dependent weights, a 2f0 tank, the series balun, the CB doubler's 4f0 
 tank, and the buffer's gain and compression, with a first-order bias settling after enable. The
 model bench fits every parameter at each corner from block runs on that corner's netlist (the
 core extracted) and compares the model with the whole macro at 78.5 GHz and 0 dBm, which is not
-a fit point. MODEL_FIGURES
+a fit point.
 
-The model carries the odd-harmonic leakage only through a weak feedthrough, so its rejection
-is no estimate of the macro's; the rejection rows come from the transistors alone.
+| Corner | Model 4f0 | Transistors 4f0 | Difference |
+|---|---|---|---|
+| typical | 4.03 dBm | 4.16 dBm | 0.12 dB |
+| slow | 0.61 dBm | 0.72 dBm | 0.10 dB |
+| slow_hot | -3.10 dBm | -2.64 dBm | 0.46 dB |
+| fast | 3.64 dBm | 3.75 dBm | 0.11 dB |
+
+The sweeps (`make model-sweeps`, `doc/model_sweeps.md`) run the fitted model at each corner
+over input power from -10 to +6 dBm at 78.5 GHz and over 19 to 20.25 GHz at 0 dBm. Against
+the transistors, the model's 4f0 stays within 0.1 dB at the fit drives and within 1 dB at the
+band edges. At 0 dBm and 78.5 GHz its unwanted harmonics lie within 4.2 dB of the whole
+macro's. They are fitted at 78.5 GHz against drive, so over frequency they follow drive alone and sit up to 13 dB from the whole macro's at the band edges.
 
 ![4f0 against input power](model_power_sweep.png)
 
@@ -107,10 +165,17 @@ is no estimate of the macro's; the rejection rows come from the transistors alon
 The stacked doubler core (Q1 to Q5 with their base bypass MIMs) is drawn by
 `layout/stack_core.py` from the kit's own devices, mirror-symmetric about the Q3 axis with equal
 e4, e5 and quad routes. It passes the kit's DRC with no errors and matches its schematic in LVS,
-and every row of the macro runs on its capacitance-only extraction.
+and every transistor row of the macro runs on its capacitance-only extraction.
 
 ![Drawn stacked doubler core](stack_core.png)
 
 ## Open items
 
-OPEN_ITEMS
+The first two stand in `signoff/pending` with their three recorded attempts and are printed by
+every signoff run; the stretch row gates nothing.
+
+| Item | Limit | Best figure | Note |
+|---|---|---|---|
+| filter charge error, 20 ns after enable | at most 3 mV (project row) | 5.2 mV at slow_hot | three designs recorded in the design notes; the woken 4f0 meets its own rows (0.03 dB, 0.9 deg) |
+| bias headroom at the crossing of slow transistors, bcs passives, -40 C | at least 0.3 V (project row) | 0.285 V (0.294 V with the best of three simulated changes) | run outside CI; the four corners meet it |
+| added phase noise (stretch) | below -150 dBc/Hz | -146.1 dBc/Hz | gates nothing |

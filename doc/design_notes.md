@@ -333,8 +333,10 @@ once, on the axis, which took them from 7.3 to 4.8 fF. The extraction (capacitan
   of the record. vddd is now averaged over two whole clock periods and its settled value over
   the last four.
 - **Power-down current.** With the synthesised sequencer clocked at 400 MHz the power-down
-  current at fast is 2.46 uA (1.44 uA from VCC and 1.02 uA from vddd, mostly the cells'
-  leakage at 125 C), against 1.61 uA from the analog part alone.
+  current at fast is 2.46 uA over the last 10 ns of a 30 ns record (1.44 uA from VCC and
+  1.02 uA from vddd, mostly the cells' leakage at 125 C), against 1.61 uA from the analog part
+  alone. With the record cut to 22 ns for CI time (CPU time, below) it reads 3.08 uA, because
+  the VCC tail is still falling in the shorter window (2.05 uA).
 
 ## Model, phase noise and flow
 
@@ -393,20 +395,31 @@ The harmonics figures come from the netlist before the last change of vb_cb (see
 bias generator's notes); the headroom and VCE columns come after it. Every row of the
 specification holds at every crossing. The project's headroom row (0.3 V) misses at ss with
 bcs passives and -40 C, where Vtune sits 15 mV above vb_cb and 0.285 V below VCC; it is on the
-pending list. The noise at 1 MHz stayed at or under 11.5 nV/rtHz at every crossing. The
+pending list. Three changes were simulated at that crossing with the operating-point bench
+(the deck of the slow corner with the passives swapped to bcs): the vb_cb and Vtune follower
+feeds at 25 um, the quarter density of the reference (Vtune 0.294 V below VCC, vb_cb 0.317 V);
+a 6% larger vb_cb reference drop with its copy (0.290 V, 0.310 V); and trim code 15 in place of
+16 (0.291 V, 0.300 V). None reaches 0.3 V alone. The first two together would add about 15 mV
+and land near 0.300 V; each moves vb_cb, Vtune and the Q4/Q5 split at every corner, so neither
+was taken without running the whole bias chain, the trim search and the harmonic rows again. The noise at 1 MHz stayed at or under 11.5 nV/rtHz at every crossing. The
 power-down bench ran at the three hot crossings, where the leakage is largest: 1.3 to 1.6 uA
 from every supply, entry within 9.5 to 10.0 ns, and no base-emitter junction below -0.25 V.
 
 ## CPU time
 
-The clean-clone CI run of this design (`.ci/run` on 8 cores, 22 December 2026) took 28.5 min of
-wall time and 193 min of CPU. The macro's rows took 23 min (`signoff run signoff/korwa.toml`,
-1391 s, with the core extracted) and its two planted faults 3 min; `signoff/stack_core.toml`
-(DRC, LVS, extraction, the core's own output row at four corners and its layout fault) took
-about 2.5 min. An earlier clean-clone run of the same rows took 1276 s, so the spread from run
-to run is about 10%. A harmonics run (8 ns) takes 1 to 2 min, a wake-up corner 5 to 6 min (its
-three decks side by side), a power-down corner about 10 min (36 ns), the trim bench about
-3 min (three codes side by side), the stability and trap benches a few seconds, and the noise
-and operating-point benches under a minute. `make trim` (32 codes) takes 14 min on 8 cores;
-the crossings took about 3 min for the operating-point and harmonics runs and 10 min for the
-power-down runs.
+The clean-clone CI run of this design on commit cf06f00 (`.ci/run` on 8 cores, 22 December
+2026) took 46.7 min of wall time and 257 min of CPU, against the aim of about 30 min.
+The run before it, on commit de5c986 with a 30 ns power-down record, took 52.8 min and
+268 min of CPU, where the previous design's CI run had taken 28.5 min and 193 min. The power-down
+runs set the wall time. With the synthesised sequencer in them (322 PSP devices clocked at
+400 MHz) a power-down corner took 20 to 26 min beside the other jobs, against about 10 min
+before, and signoff starts the corners of the project's power-down rows only once the
+specification's rows have started their runs. The record is now 22 ns, with the settled
+current read over the last 100 input periods (VCC) and two clock periods (vddd), and those rows
+come first among the project's rows. The new benches cost: the model bench 3.2 to 4 CPU-min a
+corner (its 8 ns whole-macro reference 2.7 of them) and the same again for its planted fault,
+the phase-noise bench 9.6 CPU-min at typical (nine runs side by side), the flow 40 to 95 s,
+and the sequencer's Icarus bench a few seconds. `make model-sweeps` took 13.7 min (30 CPU-min,
+four processes).
+The aim of about 30 min is missed by about 17 min. The power-down corners, not the total CPU,
+set it: 257 CPU-min would fill 8 cores in about 32 min.
