@@ -14,16 +14,11 @@ all: build
 build: build/wake_sequencer.vvp build/wake_sequencer_cells.sp
 
 STDCELL := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
-SYNTH_LIB := $(STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 
 # the sequencer on the kit's cells, for the power-down bench
-# Yosys's abc can hang with a long TMPDIR, so it gets /tmp.
-build/wake_sequencer.json: rtl/wake_sequencer.sv
+build/wake_sequencer.json: rtl/wake_sequencer.sv tools/synth_sequencer.py
 	mkdir -p build
-	TMPDIR=/tmp yosys -q -p "read_liberty -lib $(SYNTH_LIB); read_slang $< --top wake_sequencer; \
-	  hierarchy -top wake_sequencer; synth -top wake_sequencer -flatten; dfflibmap -liberty $(SYNTH_LIB); \
-	  abc -liberty $(SYNTH_LIB); hilomap -singleton -hicell sg13g2_tiehi L_HI -locell sg13g2_tielo L_LO; \
-	  opt_clean; stat -liberty $(SYNTH_LIB); write_json $@; write_verilog -noattr build/wake_sequencer_cells.v"
+	$(PYTHON) tools/synth_sequencer.py build
 
 build/wake_sequencer_cells.sp: build/wake_sequencer.json tools/cells_spice.py
 	$(PYTHON) tools/cells_spice.py $< $(STDCELL)/spice/sg13g2_stdcell.spice --top wake_sequencer --out $@
@@ -38,7 +33,7 @@ build/cells.v: $(STDCELL_VERILOG)
 	  awk -v cell=$$cell '$$1 == "module" && $$2 == cell { print "`timescale 1ns/10ps"; keep = 1 } \
 	    keep && !/^[ \t]*(specify|endspecify|\(.*=>)/ { print } $$1 == "endmodule" { keep = 0 }' $<; \
 	done > $@
-	grep -q "module sg13g2_or2_1" $@
+	for cell in $(RTL_CELLS); do grep -q "module $$cell" $@ || exit 1; done
 
 build/wake_sequencer.vvp: rtl/wake_sequencer.sv build/cells.v
 	iverilog -g2012 -s wake_sequencer -o $@ $^

@@ -10,7 +10,9 @@ BENCH = ROOT / "benches" / "sequencer"
 RTL = ROOT / "rtl" / "wake_sequencer.sv"
 STDCELL = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell"
 CELL_MODELS = [STDCELL / "verilog" / "sg13g2_stdcell.v", STDCELL / "verilog" / "sg13g2_udp.v"]
-SYNTH_LIB = STDCELL / "lib" / "sg13g2_stdcell_typ_1p20V_25C.lib"
+
+sys.path.insert(0, str(ROOT))
+from tools.synth_sequencer import synthesise  # noqa: E402
 
 
 class BenchError(Exception):
@@ -25,27 +27,6 @@ def run(command, log, environment=None):
         tail = log.read_text(errors="replace").splitlines()[-20:]
         raise BenchError("%s failed (exit %d), see %s:\n%s" % (command[0], result.returncode, log, "\n".join(tail)))
     return log.read_text(errors="replace")
-
-
-# The same synthesis as the Makefile's, into the run's own folder
-def synthesise(folder):
-    netlist = folder / "wake_sequencer_cells.v"
-    script = "; ".join([
-        f"read_liberty -lib {SYNTH_LIB}",
-        f"read_slang {RTL} --top wake_sequencer",
-        "hierarchy -top wake_sequencer",
-        "synth -top wake_sequencer -flatten",
-        f"dfflibmap -liberty {SYNTH_LIB}",
-        f"abc -liberty {SYNTH_LIB}",
-        "hilomap -singleton -hicell sg13g2_tiehi L_HI -locell sg13g2_tielo L_LO",
-        "opt_clean",
-        f"write_verilog -noattr {netlist}",
-    ])
-    # Yosys's abc can hang with a long TMPDIR
-    run(["yosys", "-q", "-p", script], folder / "sequencer_synth.log", dict(os.environ, TMPDIR="/tmp"))
-    if not netlist.is_file():
-        raise BenchError(f"synthesis wrote no {netlist}")
-    return netlist
 
 
 def simulate(name, top, sources, folder, figure):
