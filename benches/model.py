@@ -18,7 +18,7 @@ from scipy.optimize import least_squares
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from measure import harmonics, read_wrdata, to_dbm  # noqa: E402
-from tools.ngspice import write_spiceinit  # noqa: E402
+from tools.ngspice import run, write_spiceinit  # noqa: E402
 
 F_IN = 19.625e9
 SOURCE_OHMS = 50.0
@@ -188,14 +188,7 @@ def fit_deck(folder, name, fin, amplitude, bias, resistance):
 
 
 def simulate(folder, deck, needs):
-    log = deck.with_suffix(".log")
-    with open(log, "w") as out:
-        code = subprocess.call(["ngspice", "-b", deck.name], cwd=folder, stdout=out, stderr=subprocess.STDOUT)
-    text = log.read_text(errors="replace")
-    if code != 0 or re.search(r"^\s*Error|error:", text, re.M) or "simulation interrupted" in text \
-            or "Timestep too small" in text or (needs and not (folder / needs).exists()):
-        raise FitError(f"ngspice failed on {deck} (exit {code}); see {log}")
-    return text
+    return run(folder, deck, needs)
 
 
 # MEASUREMENTS

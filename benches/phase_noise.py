@@ -4,7 +4,6 @@ import concurrent.futures
 import os
 import re
 import resource
-import subprocess
 import sys
 import time
 from pathlib import Path
@@ -14,7 +13,7 @@ import numpy as np
 ROOT = Path.cwd()
 sys.path.insert(0, str(ROOT))
 from measure import added_phase_noise_dbc_hz, harmonics, phase_sensitivity, read_wrdata, settled_point, wrap_degrees  # noqa: E402
-from tools.ngspice import write_spiceinit  # noqa: E402
+from tools.ngspice import run, write_spiceinit  # noqa: E402
 
 F_IN = 19.625e9
 NODES = ["vb_ce", "vb_cas", "vb_cb", "vtune", "vb_buf", "vb_bcas"]
@@ -98,14 +97,10 @@ def offset_deck(folder, name, offsets, probed):
 
 
 def simulate(folder, deck, record=True):
-    log = deck.with_suffix(".log")
-    with open(log, "w") as out:
-        code = subprocess.call(["ngspice", "-b", deck.name], cwd=folder, stdout=out, stderr=subprocess.STDOUT)
-    text = log.read_text(errors="replace")
-    data = folder / (deck.stem + ".txt")
-    if code != 0 or "Error" in text or (record and not data.exists()):
-        raise RuntimeError(f"ngspice failed on {deck} (exit {code}); see {log}")
-    return data if record else text
+    """The noise deck's log, or the path of an offset deck's record."""
+    data = f"{deck.stem}.txt"
+    text = run(folder, deck, data if record else None)
+    return folder / data if record else text
 
 
 def spot_noise(text):

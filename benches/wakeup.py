@@ -2,7 +2,6 @@
 """Wake-up bench: an always-on reference and two enable phases, each in its own ngspice run."""
 import concurrent.futures
 import os
-import subprocess
 import sys
 from pathlib import Path
 
@@ -11,7 +10,7 @@ import numpy as np
 ROOT = Path.cwd()
 sys.path.insert(0, str(ROOT))
 from measure import MeasurementError, read_wrdata, settle_time, settled_point, sliding_fourth, wrap_degrees  # noqa: E402
-from tools.ngspice import write_spiceinit  # noqa: E402
+from tools.ngspice import inline, run, write_spiceinit  # noqa: E402
 
 F_IN = 19.625e9
 T_ENABLE = 3.01e-9
@@ -41,20 +40,9 @@ def probes(always_on=True):
     return SAVED + nodes
 
 
-def inline(path):
-    """Deck text with $ROOT includes pasted in, so d_cosim's arguments see the real path too."""
-    lines = []
-    for line in path.read_text().splitlines():
-        if line.lower().startswith(".include $root/"):
-            lines += inline(ROOT / line.split("/", 1)[1])
-        else:
-            lines.append(line.replace("$ROOT", str(ROOT)))
-    return lines
-
-
 def write_deck(folder, name, always_on, clk_delay, t_stop):
-    body = inline(ROOT / "benches/wakeup.sp")[1:]
-    extra = inline(ROOT / "benches/include" / ("always_on.inc" if always_on else "wake_sequencer.inc"))
+    body = inline(ROOT / "benches/wakeup.sp", ROOT)[1:]
+    extra = inline(ROOT / "benches/include" / ("always_on.inc" if always_on else "wake_sequencer.inc"), ROOT)
     lines = [
         f"Korwa wake-up, {name}",
         f".include {os.environ['SIGNOFF_HEADER']}",
@@ -82,14 +70,8 @@ def write_deck(folder, name, always_on, clk_delay, t_stop):
 
 
 def simulate(folder, deck):
-    log = deck.with_suffix(".log")
-    with open(log, "w") as out:
-        code = subprocess.call(["ngspice", "-b", deck.name], cwd=folder, stdout=out, stderr=subprocess.STDOUT)
-    text = log.read_text(errors="replace")
-    record = folder / (deck.stem + ".txt")
-    if code != 0 or "Error" in text or not record.exists():
-        raise RuntimeError(f"ngspice failed on {deck} (exit {code}); see {log}")
-    return record
+    run(folder, deck, f"{deck.stem}.txt")
+    return folder / f"{deck.stem}.txt"
 
 
 def crossing(time, values, level, rising, after=0.0):
