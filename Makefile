@@ -4,10 +4,13 @@ PYTHON ?= python3
 # the Python that has the klayout module (the machine's PYTHON_EXE where it is set)
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CONFIG := signoff/korwa.toml
+# every sign-off configuration, for make check
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= typical
 BENCH ?= harmonics
 
-.PHONY: all build sim bench wakeup test trim signoff layout layout-png wakeup-png check clean flow model-sweeps
+.PHONY: all build sim bench wakeup test trim signoff layout layout-png wakeup-png check clean flow model-sweeps \
+	$(CONFIGS:signoff/%.toml=signoff-%)
 
 all: build
 
@@ -74,11 +77,13 @@ wakeup-png:
 	  --title "slow corner, enable 0.1 ns after a rising clock edge" --out doc/wakeup.png
 
 # everything CI runs: build, unit tests, the drawn core, then every sign-off configuration
+# Every configuration runs at once: the drawn core's few runs fill cores that the macro's last
+# runs leave idle. Each run's output is printed whole when it ends.
 check: build test layout
-	for config in signoff/*.toml; do \
-	  case $$config in *.limits.toml) continue ;; esac; \
-	  signoff run $$config || exit 1; \
-	done
+	$(MAKE) --no-print-directory -j $(words $(CONFIGS)) --output-sync=target $(CONFIGS:signoff/%.toml=signoff-%)
+
+signoff-%:
+	signoff run signoff/$*.toml
 
 clean:
 	rm -rf build

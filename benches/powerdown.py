@@ -26,6 +26,7 @@ T_OFF = 3e-9                 # enable falls; the decks' t_off
 T_STOP = 22e-9
 CLOCK = 2.5e-9
 SEQUENCER_STEP = 1e-12       # the sequencer's record; its edges take 50 ps
+SEQUENCER_TMAX = 2e-12       # its settled current at fast read 0.7785 uA, against 0.7801 uA with 1 ps steps
 PWL_TOLERANCE = 2e-3         # V, largest gap between a sequencer output and its PWL copy, far below a threshold
 # settled current: VCC over the last 100 input periods and vddd over the last two clock periods,
 # from about 14 ns after enable falls; an entry must end before then
@@ -99,7 +100,7 @@ def main():
     # FIRST RUN: THE SEQUENCER
     saved = [f"v({net})" for net in OUTPUTS] + ["i(vvddd)"]
     run(folder, write_deck(folder, "sequencer", "benches/powerdown_sequencer.sp", saved, SEQUENCER_STEP,
-                           SEQUENCER_STEP), "sequencer.txt")
+                           SEQUENCER_TMAX), "sequencer.txt")
     sequencer = read_wrdata(folder / "sequencer.txt")
     (folder / "sequencer_outputs.inc").write_text(sequencer_outputs(sequencer))
 

@@ -134,8 +134,9 @@ bash .ci/run
 
 That installs the Python packages and runs the test command, `make check`, which builds the
 sequencer, runs the unit tests (`make test`), draws the stacked doubler core (`make layout`) and
-then `signoff run` on every configuration in `signoff/`: `korwa.toml` for the whole macro and
-`stack_core.toml` for the drawn core's DRC, LVS, extraction and its own output row.
+then `signoff run` on every configuration in `signoff/` at once, each one's output printed whole
+when it ends: `korwa.toml` for the whole macro and `stack_core.toml` for the drawn core's DRC,
+LVS, extraction and its own output row.
 
 The main job for a first look is `make sim`: one run of the whole macro at typical, 78.5 GHz and
 0 dBm, which prints the output spectrum (f0 to 5f0 in dBm and dBc) and the DC power and leaves
@@ -149,16 +150,20 @@ route, and `make layout-png` and `make wakeup-png` redraw the datasheet's plots.
 ## Layout of the repository
 
 - `circuits/`: one SPICE subcircuit a block, with the reasons for the sizes beside the devices.
-- `benches/`: ngspice decks of the benches, the command benches (wake-up, trim, model,
-  phase noise, flow, sequencer) and the sequencer's Icarus testbenches in `benches/sequencer/`.
-- `measure/`: the harmonic, wake-up and phase-noise measurement in Python, with its tests in
-  `tests/`.
+- `benches/`: ngspice decks of the benches, the command benches (wake-up, power-down, trim,
+  model, phase noise, flow, sequencer) and the sequencer's Icarus testbenches in
+  `benches/sequencer/`. The power-down bench runs the sequencer on the kit's cells first
+  (`powerdown_sequencer.sp`), then the macro with the drive on, fed with the sequencer's
+  outputs (`powerdown.sp`), and adds their supply currents.
+- `measure/`: the harmonic, wake-up, supply-current and phase-noise measurement in Python, with
+  its tests in `tests/`.
 - `rtl/`: the wake-up sequencer.
 - `flow/`: the sequencer's configuration for the stock OpenROAD flow (`make flow`).
 - `model/`: the Verilog-A model.
 - `signoff/`: the sign-off configuration, the locked limits and the pending list.
 - `layout/`: the klayout.db script that draws the stacked doubler core, and its plot script.
-- `tools/`: the Vtune trim search, the model sweeps, the netlist writer for the synthesised
-  sequencer, the wake-up plot and the one-run `make sim` job.
+- `tools/`: the sequencer's synthesis (`synth_sequencer.py`) and the netlist writer for its
+  cells, the ngspice set-up and run shared by the command benches, the Vtune trim search, the
+  model sweeps, the wake-up plot and the one-run `make sim` job.
 - `doc/`: the datasheet, the design review table, the design notes, the trim table and the model
   sweeps.
