@@ -80,9 +80,10 @@ wakeup-png:
 # Every configuration runs at once: the drawn core's few runs fill cores that the macro's last
 # runs leave idle. Each run's output is printed whole when it ends.
 check: build test layout
+	$(if $(CONFIGS),,$(error no sign-off configuration in signoff/))
 	$(MAKE) --no-print-directory -j $(words $(CONFIGS)) --output-sync=target $(CONFIGS:signoff/%.toml=signoff-%)
 
-signoff-%:
+$(CONFIGS:signoff/%.toml=signoff-%): signoff-%:
 	signoff run signoff/$*.toml
 
 clean:

@@ -421,5 +421,37 @@ corner (its 8 ns whole-macro reference 2.7 of them) and the same again for its p
 the phase-noise bench 9.6 CPU-min at typical (nine runs side by side), the flow 40 to 95 s,
 and the sequencer's Icarus bench a few seconds. `make model-sweeps` took 13.7 min (30 CPU-min,
 four processes).
-The aim of about 30 min is missed by about 17 min. The power-down corners, not the total CPU,
+The aim of about 30 min was missed by about 17 min. The power-down corners, not the total CPU,
 set it: 257 CPU-min would fill 8 cores in about 32 min.
+
+### The power-down bench in two runs
+
+- **Where the time went.** The fast corner's single run, stopped after its first 4 ns (ngspice
+  `rusage`, idle machine), took 234 s for 17,800 accepted time points, 180 s of it in device
+  evaluation. The same 4 ns with the sequencer's outputs held by sources in place of its cells
+  took 73 s for the same time points: the 19.6 GHz drive sets the step (about 0.23 ps), not the
+  clock, and a maximum step four times longer left both the count and the time within 6%. Each
+  time point cost three times as much with the 322 PSP devices of the cells in the matrix.
+- **The split.** The sequencer meets the macro only at the inputs of its three output buffers,
+  and both sit on ideal supplies. The bench (`benches/powerdown.py`) now runs the sequencer
+  alone first, clock running and the buffers' inputs as its load, and then the macro with the
+  drive on and its buffers fed with a PWL copy of the sequencer's outputs; every supply's
+  current is the sum of the two runs. The macro's operating point now solves without `.ic`,
+  since the buffers' inputs are defined from the start.
+- **Breakpoints.** The first PWL copy followed the outputs within 0.2 mV, which kept the
+  clock's feed-through (up to 6 mV on bias_en_q) as breakpoints 5 to 40 ps apart. At fast the
+  macro's time step collapsed at one of them, 6.683 ns, in a core npn (time step 3e-25 s).
+  Within 2 mV, far below any threshold of the buffers, the copy keeps the edges and a few
+  feed-through steps before the clock is gated (20 to 40 points an output), and the run passes.
+- **Result at fast.** 3.0848 uA from every supply (2.053 uA VCC, 0.780 uA the sequencer's
+  vddd, 0.252 uA the macro's vddd), against 3.0837 uA from the single run on the same record;
+  entry 9.02 ns; the same base-emitter minima to four digits. The run took 5.5 min on an idle
+  machine (the sequencer's part 1.1 min, the macro's 4.4 min), against about 20 min. The
+  sequencer's part now takes 2 ps steps: its settled current read 0.7785 uA, against 0.7801 uA
+  with 1 ps steps, in 42 s.
+- **CI.** The clean-clone CI run on commit 29b3d94 with the split bench (23 December 2026,
+  `.ci/run` on 8 cores) took 31.1 min: the specification's and project's rows 25.3 min, the
+  planted faults 3.5 min, then the drawn core's configuration 2.3 min. The project's power-down
+  corners started at 17.7 min and ended last, at 25.3 min, with five cores idle from 21.7 min.
+  `make check` now starts both configurations at once, so the drawn core's 2.3 min no longer
+  follow the macro's run.
