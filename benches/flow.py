@@ -36,10 +36,14 @@ def run_flow(logs):
         f"WORK_HOME={WORK}",
         f"NUM_CORES={len(os.sched_getaffinity(0))}",
     ]
+    # The flow is a build of its own: a calling make's flags (make check runs -j with
+    # --output-sync) would hand it a job server and reorder its steps.
+    environment = {key: value for key, value in os.environ.items()
+                   if key not in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL", "MAKEOVERRIDES")}
     log = logs / "flow.log"
     start = time.monotonic()
     with open(log, "w") as out:
-        result = subprocess.run(command, cwd=ROOT, stdout=out, stderr=subprocess.STDOUT)
+        result = subprocess.run(command, cwd=ROOT, env=environment, stdout=out, stderr=subprocess.STDOUT)
     seconds = time.monotonic() - start
     if result.returncode != 0:
         tail = log.read_text(errors="replace").splitlines()[-30:]

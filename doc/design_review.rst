@@ -326,9 +326,10 @@ the plan. The reviewer worked cases in Icarus, OpenVAF, ngspice and the stock fl
      - serious
      - The model's fit drives run on the RF blocks alone, fed from the whole macro's operating
        point, and bias settling comes from a short coarse-step run (3.2 to 4 CPU-min a
-       corner); the power-down record is cut from 30 to 22 ns and its rows start first. Not
-       met: the clean-clone CI run takes about 45 min on 8 cores, set by the power-down runs
-       with the gate-level sequencer (design notes, CPU time).
+       corner); the power-down record is cut from 30 to 22 ns and its rows start first. The
+       power-down bench runs the sequencer's cells alone and then the macro fed with their
+       outputs, which cut a corner from about 20 to 5.5 min with the same figures, and both
+       sign-off configurations start at once (design notes, CPU time).
      - The clean-clone CI run's wall time.
    * - R35
      - A step inside a running transient sits in the stack's thermal drift (about 0.07 deg/ns
@@ -341,7 +342,7 @@ the plan. The reviewer worked cases in Icarus, OpenVAF, ngspice and the stock fl
      - The operating point with enable high leaves the sequencer's flops in a wake-up state, so
        power-down would start from inside fast charge.
      - moderate
-     - The power-down deck sets every flop and the sequencer's outputs to the ready state.
+     - The sequencer's power-down run sets every flop and its outputs to the ready state.
      - ``powerdown_entry`` and ``reverse_vbe`` at every corner.
    * - R37
      - Yosys's write_spice writes cell pins in Liberty order with no supplies, which miswires the
@@ -359,3 +360,14 @@ the plan. The reviewer worked cases in Icarus, OpenVAF, ngspice and the stock fl
        library corner at a time. The routed buffers are static in power-down and add leakage
        only, so the power-down run keeps the synthesised netlist.
      - ``sequencer_routed``, ``sequencer_setup``, ``sequencer_hold``.
+   * - R39
+     - Split at the output buffers' inputs, a power-down run of the sequencer and one of the
+       macro could double-count or drop a current, and a copy of the sequencer's outputs could
+       lose what the clock couples onto them.
+     - moderate
+     - The sequencer's run has the buffers' inputs as its load and counts their charge; the
+       buffers themselves sit in the macro's run, fed with a PWL copy within 2 mV of the
+       outputs; each supply's current is the sum of the two runs. At fast the split gives
+       3.0848 uA against 3.0837 uA from the single run with the cells beside the macro.
+     - ``powerdown_current`` and ``powerdown_current_margin`` at fast; ``powerdown_entry`` and
+       ``reverse_vbe`` at every corner.

@@ -454,4 +454,7 @@ set it: 257 CPU-min would fill 8 cores in about 32 min.
   planted faults 3.5 min, then the drawn core's configuration 2.3 min. The project's power-down
   corners started at 17.7 min and ended last, at 25.3 min, with five cores idle from 21.7 min.
   `make check` now starts both configurations at once, so the drawn core's 2.3 min no longer
-  follow the macro's run.
+  follow the macro's run. Its first form named each configuration's target in `.PHONY` and
+  gave them one pattern rule; make searches no implicit rule for a phony target, so a clean-clone
+  CI run printed "Nothing to be done", ran no sign-off and exited 0. Each target now has a static
+  pattern rule, and `make check` stops when `signoff/` holds no configuration.
