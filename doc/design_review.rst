@@ -329,7 +329,8 @@ the plan. The reviewer worked cases in Icarus, OpenVAF, ngspice and the stock fl
        corner); the power-down record is cut from 30 to 22 ns and its rows start first. The
        power-down bench runs the sequencer's cells alone and then the macro fed with their
        outputs, which cut a corner from about 20 to 5.5 min with the same figures, and both
-       sign-off configurations start at once (design notes, CPU time).
+       sign-off configurations start at once. The clean-clone CI run of commit bfe14bf took
+       29.1 min on 8 cores (design notes, CPU time).
      - The clean-clone CI run's wall time.
    * - R35
      - A step inside a running transient sits in the stack's thermal drift (about 0.07 deg/ns
@@ -368,6 +369,7 @@ the plan. The reviewer worked cases in Icarus, OpenVAF, ngspice and the stock fl
      - The sequencer's run has the buffers' inputs as its load and counts their charge; the
        buffers themselves sit in the macro's run, fed with a PWL copy within 2 mV of the
        outputs; each supply's current is the sum of the two runs. At fast the split gives
-       3.0848 uA against 3.0837 uA from the single run with the cells beside the macro.
+       3.0832 uA (CI run of commit bfe14bf) against 3.0837 uA from the single run with the
+       cells beside the macro.
      - ``powerdown_current`` and ``powerdown_current_margin`` at fast; ``powerdown_entry`` and
        ``reverse_vbe`` at every corner.

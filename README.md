@@ -51,7 +51,7 @@ capacitors appear only as marked wire-load estimates and inside the inductor and
 ## Results
 
 The tables are signoff's own (`build/signoff/NAME/spec/table.md`) from the clean-clone CI run
-of 22 December 2026 on commit cf06f00 (`.ci/run`, 47 min on 8 cores), at the four corners
+of 23 December 2026 on commit bfe14bf (`.ci/run`, 29 min on 8 cores), at the four corners
 of the specification (typical, slow, slow_hot, fast). In `signoff/korwa.toml` the stacked
 doubler core is its capacitance-only extraction from the drawn layout and every other block is
 its transistor schematic. The status column reads "on the schematic" even so; the run's notes
@@ -61,9 +61,9 @@ the sequencer's rows come from Icarus (RTL and the synthesised netlist) and from
 block of the stock OpenROAD flow. That run ended `SIGNOFF OPEN`: the one row that misses,
 filter_charge_error, is on the pending list with its three recorded attempts, and the stretch
 row on added phase noise, which gates nothing, is missed at -146.1 dBc/Hz. The specification's
-rows come first; the project's own rows start at the model's own 4f0 row. The four planted
-faults of the macro (two circuit faults, one that moves the model, one in the sequencer) were
-each caught.
+rows come first; the project's own rows start at the most negative base-emitter voltage in
+power-down. The four planted faults of the macro (two circuit faults, one that moves the model,
+one in the sequencer) were each caught.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -71,7 +71,7 @@ each caught.
 | f0, 2f0, 3f0 and 5f0 each below 4f0, extracted core | at least 20 | 27.229 | dBc | slow fin=20.25e9 | 27.229 | 93.058 | met on the schematic |
 | f0, 2f0, 3f0 and 5f0 each below 4f0 at 78.5 GHz, under mismatch | at least 20 | 31.372 | dBc | typical fin=19.625e9 sample 10 | 31.372 | 73.67 | met on the schematic |
 | DC power from every supply, driven, at 78.5 GHz | at most 60 | 54.239 | mW | typical fin=19.625e9 | 54.239 | 54.239 | met on the schematic |
-| current from every supply in power-down, sequencer clocked, drive on, reference current off | at most 5 | 3.0837 | uA | fast | 3.0837 | 3.0837 | met on the schematic |
+| current from every supply in power-down, sequencer clocked, drive on, reference current off | at most 5 | 3.0832 | uA | fast | 3.0832 | 3.0832 | met on the schematic |
 | from enable until 4f0 stays within 1 dB and 10 degrees of an always-on run, with the sequencer | at most 20 | 11.006 | ns | slow | 8.2548 | 11.006 | met on the schematic |
 | whole macro with the sequencer, woken from power-down, 4f0 at 78.5 GHz | at least -8 | 4.1394 | dBm | typical | 4.1394 | 4.1481 | met on the schematic |
 | whole macro with the sequencer, woken from power-down, 4f0 at 78.5 GHz | at least -8 | -2.6648 | dBm | slow_hot | -2.6648 | 4.1481 | met on the schematic |
@@ -84,8 +84,8 @@ each caught.
 | hold slack at the slow and fast library corners with 5% derate | at least 0 | 0.1236 | ns | typical | 0.1236 | 0.2924 | met |
 | 4f0 output power over DC power at 78.5 GHz | at least 0.5 | 4.8002 | % | typical fin=19.625e9 | 4.8002 | 4.8002 | met on the schematic (stretch) |
 | added phase noise at 1 MHz offset, estimated from bias-node noise | at most -150 | -146.11 | dBc/Hz | typical | -146.11 | -146.11 | missed on the schematic (stretch) |
-| most negative base-emitter voltage of every npn over the power-down edge and hold | at least -0.5 | -0.24919 | V | slow | -0.24919 | 0.72449 | met on the schematic |
-| from enable falling until the current from every supply stays within 5 uA of its settled value | at most 15 | 9.8864 | ns | slow_hot | 2.9204 | 9.8864 | met on the schematic |
+| most negative base-emitter voltage of every npn over the power-down edge and hold | at least -0.5 | -0.24917 | V | slow | -0.24917 | 0.72449 | met on the schematic |
+| from enable falling until the current from every supply stays within 5 uA of its settled value | at most 15 | 9.8861 | ns | slow_hot | 2.9204 | 9.8861 | met on the schematic |
 | the model's own 4f0 at 78.5 GHz from 0 dBm | at least -8 | -3.0981 | dBm | slow_hot | -3.0981 | 4.0339 | met on the schematic |
 | ready rises no earlier than 4f0 has settled, for both enable phases | at least 0 | 9.1315 | ns | slow | 9.1315 | 14.232 | met on the schematic |
 | f0, 2f0, 3f0 and 5f0 each at least 26 dBc below 4f0 where the trim code is chosen | at least 26 | 42.887 | dBc | typical fin=19.625e9 | 42.887 | 66.276 | met on the schematic |
@@ -98,7 +98,7 @@ each caught.
 | each fast-charged filter node 20 ns after enable against the always-on run, both enable phases | at most 3 | 5.2419 | mV | slow_hot | 0.076595 | 5.2419 | missed on the schematic |
 | woken 4f0 power at the end of the record against the always-on run, both enable phases | at most 0.1 | 0.027472 | dB | slow | 0.00059791 | 0.027472 | met on the schematic |
 | woken 4f0 phase at the end of the record against the always-on run, both enable phases | at most 1 | 0.89548 | deg | slow | 0.0020161 | 0.89548 | met on the schematic |
-| current from every supply in power-down, with 20% margin on the specification's limit | at most 4 | 3.0837 | uA | fast | 3.0837 | 3.0837 | met on the schematic |
+| current from every supply in power-down, with 20% margin on the specification's limit | at most 4 | 3.0832 | uA | fast | 3.0832 | 3.0832 | met on the schematic |
 | least VCE of Q1/Q2 under drive, after thermal settling | at least 0.4 | 0.46281 | V | slow fin=20.25e9 | 0.46281 | 0.75533 | met on the schematic |
 | least VCE of Q3 to Q7 under drive, after thermal settling | at least 0.3 | 0.31499 | V | typical fin=20.25e9 | 0.31499 | 1.1575 | met on the schematic |
 | greatest VCE of every level under drive, after thermal settling | at most 2.5 | 1.7896 | V | fast fin=20.25e9 | 0.62115 | 1.7896 | met on the schematic |

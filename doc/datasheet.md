@@ -48,8 +48,8 @@ networks are lumped models with inductor Q of 12 and balun coupling of 0.75.
 
 ## Results
 
-The figures come from the clean-clone CI run of 22 December 2026 (`.ci/run`, `signoff run
-signoff/korwa.toml` and `signoff run signoff/stack_core.toml` on commit cf06f00). In every
+The figures come from the clean-clone CI run of 23 December 2026 (`.ci/run`, `signoff run
+signoff/korwa.toml` and `signoff run signoff/stack_core.toml` on commit bfe14bf). In every
 transistor row the stacked doubler core is its capacitance-only extraction from the drawn
 layout and the other blocks are their transistor schematics with estimated wire loads. The
 sequencer is its RTL in co-simulation in the wake-up runs and its synthesised netlist on the
@@ -117,14 +117,16 @@ code 0 and 19.5 deg up to code 31, against the 10 deg each way that the trim nee
 In power-down the bias bases are pulled to ground, the ctr node and the buffer's cascode node
 are discharged, iref is off, and the sequencer's clock is stopped at its root by an OR gate,
 while the drive stays on. Every supply is counted, and the clock runs at 400 MHz into the
-synthesised sequencer.
+synthesised sequencer. The bench runs the sequencer on the kit's cells first, with the output
+buffers' inputs as its load, and then the macro with the drive on and its buffers fed with the
+sequencer's outputs; the supply currents of the two runs add.
 
-| Corner | From VCC | From vddd | Total | Entry after enable falls |
-|---|---|---|---|---|
-| typical | 1.15 uA | 0.05 uA | 1.20 uA | 8.5 ns |
-| slow | 0.86 uA | 0.02 uA | 0.88 uA | 8.6 ns |
-| slow_hot | 2.30 uA | 0.08 uA | 2.38 uA | 9.9 ns |
-| fast | 2.05 uA | 1.03 uA | 3.08 uA | 9.0 ns |
+| Corner | From VCC | From vddd, sequencer | From vddd, macro | Total | Entry after enable falls |
+|---|---|---|---|---|---|
+| typical | 1.15 uA | 0.05 uA | 0.002 uA | 1.20 uA | 8.5 ns |
+| slow | 0.86 uA | 0.02 uA | 0.0005 uA | 0.88 uA | 8.6 ns |
+| slow_hot | 2.30 uA | 0.08 uA | 0.007 uA | 2.38 uA | 9.9 ns |
+| fast | 2.05 uA | 0.78 uA | 0.25 uA | 3.08 uA | 9.0 ns |
 
 The current is read over the last 5 ns of a 22 ns record, where the VCC current is still
 falling slowly: at fast, the same circuit read 1.44 uA from VCC over the last 10 ns of a 30 ns

@@ -457,4 +457,11 @@ set it: 257 CPU-min would fill 8 cores in about 32 min.
   follow the macro's run. Its first form named each configuration's target in `.PHONY` and
   gave them one pattern rule; make searches no implicit rule for a phony target, so a clean-clone
   CI run printed "Nothing to be done", ran no sign-off and exited 0. Each target now has a static
-  pattern rule, and `make check` stops when `signoff/` holds no configuration.
+  pattern rule, and `make check` stops when `signoff/` holds no configuration. The next run
+  (commit 068da0b, 28.3 min) failed on the flow bench: the stock flow's make inherited
+  `MAKEFLAGS` from `make check -j 2 --output-sync` through signoff and stopped with no rule for
+  2_1_floorplan.sdc. The flow bench now runs the stock flow without the calling make's flags.
+  The clean-clone CI run on commit bfe14bf (23 December 2026) then exited 0 in 29.1 min:
+  `signoff/stack_core.toml` SIGNOFF PASS, `signoff/korwa.toml` SIGNOFF OPEN with
+  filter_charge_error its one failure, the macro's rows done at 25.8 min and its planted faults
+  at 29.0 min. Power-down reads 3.0832 uA at fast.
