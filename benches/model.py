@@ -187,10 +187,6 @@ def fit_deck(folder, name, fin, amplitude, bias, resistance):
     return write(folder, name, lines)
 
 
-def simulate(folder, deck, needs):
-    return run(folder, deck, needs)
-
-
 # MEASUREMENTS
 def last_window(record, column, fin, orders=5):
     start = record.time[-1] - PERIODS / fin - 1e-15
@@ -444,7 +440,7 @@ def fit_unwanted(folder, parameters, targets):
         jobs.append((model_deck(folder, name, parameters, F_IN, drive_amplitude(dbm)), f"{name}.txt"))
     workers = int(os.environ.get("MODEL_PROCESSES", "0")) or len(jobs)
     with concurrent.futures.ThreadPoolExecutor(workers) as pool:
-        list(pool.map(lambda job: simulate(folder, *job), jobs))
+        list(pool.map(lambda job: run(folder, *job), jobs))
     load = parameters["r_out"] * LOAD_OHMS / (parameters["r_out"] + LOAD_OHMS)
     divider = input_divider(parameters, F_IN)
     chain = {}
@@ -468,7 +464,7 @@ def fit_unwanted(folder, parameters, targets):
 
 def run_all(folder, jobs):
     with concurrent.futures.ThreadPoolExecutor(max(len(jobs), 1)) as pool:
-        return list(pool.map(lambda job: simulate(folder, *job), jobs))
+        return list(pool.map(lambda job: run(folder, *job), jobs))
 
 
 def characterize(folder, extra=()):
@@ -485,9 +481,9 @@ def characterize(folder, extra=()):
     # one ngspice process a worker; the sweeps set MODEL_PROCESSES to share the machine
     workers = int(os.environ.get("MODEL_PROCESSES", "0")) or len(references) + len(FIT_DRIVES_DBM) + 1
     with concurrent.futures.ThreadPoolExecutor(workers) as pool:
-        slow = [pool.submit(simulate, folder, deck, f"{name}.txt") for name, deck in references.items()]
-        slow.append(pool.submit(simulate, folder, settle_deck(folder), "settle.txt"))
-        texts = dict(zip(networks, pool.map(lambda name: simulate(folder, networks[name], f"{name}.txt"), networks)))
+        slow = [pool.submit(run, folder, deck, f"{name}.txt") for name, deck in references.items()]
+        slow.append(pool.submit(run, folder, settle_deck(folder), "settle.txt"))
+        texts = dict(zip(networks, pool.map(lambda name: run(folder, networks[name], f"{name}.txt"), networks)))
         bias, resistance = {}, {}
         for n in BIAS_NODES:
             for name, store in (("bias", bias), ("resistance", resistance)):
@@ -500,7 +496,7 @@ def characterize(folder, extra=()):
         fits = {dbm: fit_deck(folder, f"fit_{dbm:+d}".replace("+", "p").replace("-", "m"), F_IN, drive_amplitude(dbm),
                               bias, resistance)
                 for dbm in FIT_DRIVES_DBM}
-        runs = [pool.submit(simulate, folder, deck, deck.stem + ".txt") for deck in fits.values()]
+        runs = [pool.submit(run, folder, deck, deck.stem + ".txt") for deck in fits.values()]
         for job in runs + slow:
             job.result()
     records = {dbm: read_wrdata(folder / f"{deck.stem}.txt") for dbm, deck in fits.items()}
@@ -527,7 +523,7 @@ def main():
     parameters, quality, transistor, bias, reference, targets = characterize(folder)
     compile_model(folder)
     fit_unwanted(folder, parameters, targets)
-    simulate(folder, model_deck(folder, "model", parameters, F_IN, REFERENCE_AMPLITUDE), "model.txt")
+    run(folder, model_deck(folder, "model", parameters, F_IN, REFERENCE_AMPLITUDE), "model.txt")
     model = model_levels(folder, "model", F_IN)
     p4_model = model[4]
     p4_transistor = reference["reference"][4]

@@ -21,7 +21,7 @@ from tools.ngspice import inline, run, write_spiceinit  # noqa: E402
 
 F_IN = 19.625e9
 PERIOD = 1 / F_IN
-STEP = PERIOD / 200          # 200 samples an input period, so a period's mean is a whole number of samples
+STEP = PERIOD / 200          # the macro's record and largest step; the drive's own steps come out near 0.23 ps
 T_OFF = 3e-9                 # enable falls; the decks' t_off
 T_STOP = 22e-9
 CLOCK = 2.5e-9

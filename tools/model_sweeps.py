@@ -16,7 +16,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 import model  # noqa: E402
 from measure import read_wrdata  # noqa: E402
-from tools.ngspice import write_spiceinit  # noqa: E402
+from tools.ngspice import run, write_spiceinit  # noqa: E402
 
 import matplotlib  # noqa: E402
 matplotlib.use("Agg")
@@ -89,7 +89,7 @@ def main():
     # RUNS
     levels = {}
     with concurrent.futures.ThreadPoolExecutor(PROCESSES) as pool:
-        futures = {key: pool.submit(model.simulate, *job) for key, job in jobs.items()}
+        futures = {key: pool.submit(run, *job) for key, job in jobs.items()}
         for key, future in futures.items():
             corner, kind, value = key
             folder, deck, record = jobs[key]

@@ -1,6 +1,5 @@
 #!/usr/bin/env python3
 """One run of the macro at typical, 78.5 GHz and 0 dBm: spectrum, DC power and a plot in build/sim."""
-import subprocess
 import sys
 from pathlib import Path
 
@@ -9,6 +8,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 from measure import harmonics, read_wrdata  # noqa: E402
+from tools.ngspice import run  # noqa: E402
 from tools.trim_search import F_IN, SPICEINIT, TYPICAL, harmonics_bench  # noqa: E402
 
 PERIODS = 16
@@ -20,10 +20,7 @@ def simulate(folder):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(SPICEINIT)
     (folder / "sim.sp").write_text(f"Korwa at typical\n{TYPICAL}\n{harmonics_bench()}.end\n")
-    with open(folder / "sim.log", "w") as log:
-        status = subprocess.call(["ngspice", "-b", "sim.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-    if status != 0 or not (folder / "harmonics.txt").exists():
-        raise RuntimeError(f"ngspice failed, see {folder / 'sim.log'}")
+    run(folder, folder / "sim.sp", "harmonics.txt")
     return read_wrdata(folder / "harmonics.txt")
 
 

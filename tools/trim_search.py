@@ -3,7 +3,6 @@
 import concurrent.futures
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -12,7 +11,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 from measure import harmonics, read_wrdata, rejection_dbc, wrap_degrees  # noqa: E402
-from tools.ngspice import spiceinit  # noqa: E402
+from tools.ngspice import run as run_deck, spiceinit  # noqa: E402
 
 PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
 F_IN = 19.625e9
@@ -88,11 +87,7 @@ def run(code, work, prelude):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(SPICEINIT)
     (folder / "code.sp").write_text(deck(code, prelude))
-    with open(folder / "code.log", "w") as log:
-        status = subprocess.call(["ngspice", "-b", "code.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-    text = (folder / "code.log").read_text(errors="replace")
-    if status != 0 or "Error" in text or not (folder / "code.txt").exists():
-        raise RuntimeError(f"code {code}: ngspice failed, see {folder / 'code.log'}")
+    run_deck(folder, folder / "code.sp", "code.txt")
     record = read_wrdata(folder / "code.txt")
     start = record.time[-1] - PERIODS / F_IN
     src = harmonics(record.time, record.column("v(src)"), F_IN, start, PERIODS)
