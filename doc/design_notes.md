@@ -464,4 +464,8 @@ set it: 257 CPU-min would fill 8 cores in about 32 min.
   The clean-clone CI run on commit bfe14bf (23 December 2026) then exited 0 in 29.1 min:
   `signoff/stack_core.toml` SIGNOFF PASS, `signoff/korwa.toml` SIGNOFF OPEN with
   filter_charge_error its one failure, the macro's rows done at 25.8 min and its planted faults
-  at 29.0 min. Power-down reads 3.0832 uA at fast.
+  at 29.0 min. Power-down reads 3.0832 uA at fast. Two later clean-clone runs of the same
+  benches exited 0 in 30.9 min (3125c8f, docs only) and 36.8 min (d1c59df, the trim search and
+  make sim on the shared ngspice run); in the last every bench ran slower alike (a wake-up corner
+  20 min against 15, the fast power-down corner 15 min against 12), so the wall time on this
+  machine varies by about a quarter from run to run.
