@@ -19,9 +19,12 @@ Y12 = 0.0            # CE block centre
 Y3 = 13.2            # Q3
 Y45 = 26.9           # CB block centre
 CROSS = 1.6          # half width of a base-track crossover
-LANE = 0.5           # e4 above, e5 below the middle of a CB row
-W_E = 0.4            # width of the e4 and e5 wires
-JOG = 1.6            # e4 crosses between the CB rows this far left of the axis, e5 as far right
+
+# DC STRAPS (um), sized at 125 C against half the kit's current-density limits
+COLUMN = 0.925       # half width of a collector column's Metal2-5 stack in the channel
+COLUMN_M1 = 1.15     # half width of its Metal1, wider where the unit current leaves the bar
+LINK = (0.25, 2.15)  # e4 (left) and e5 (right) links between the CB rows, from the axis
+E5_CROSS = 19.58     # e5's TopMetal1 crossing under the CB block
 
 # the npn13G2 Nx=1 PCell about its emitter, unmirrored: collector and base bars (Metal1), emitter (Metal2)
 C_BAR = (-0.925, 1.01, 0.925, 1.25)
@@ -37,11 +40,19 @@ sys.modules["pya"] = db
 import sg13g2_pycell_lib  # noqa: E402,F401  (registers the library SG13_dev)
 
 LAYERS = {"M1": 8, "M2": 10, "M3": 30, "M4": 50, "M5": 67, "TM1": 126}
+METALS = ["M1", "M2", "M3", "M4", "M5"]
+CUTS = {"M1": 19, "M2": 29, "M3": 49, "M4": 66}   # the via above each metal
+TOP_VIA = 125
+# Via1 to Via4 of 0.19 um, 0.29 um apart one way in arrays larger than 3x3 (V*.b1)
+CUT, CUT_PITCH, CUT_MARGIN = 0.19, (0.41, 0.48), 0.06
+TV, TV_PITCH = 0.42, 0.84
+GRID = 0.005
 NAMES = {"M1": "Metal1", "M2": "Metal2", "M3": "Metal3", "M4": "Metal4", "M5": "Metal5", "TM1": "TopMetal1"}
 ly = db.Layout()
 ly.dbu = 0.001
 top = ly.create_cell("stack_core")
 _cells = {}
+zones = {}
 
 
 def kit_cell(name, **params):
@@ -57,8 +68,55 @@ def place(cell, x, y, flip=False):
     top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(db.DTrans.M0 if flip else db.DTrans.R0, db.DVector(x, y))))
 
 
+def snap(v):
+    return round(v / GRID) * GRID
+
+
 def box(layer, x0, y0, x1, y1):
-    top.shapes(ly.layer(LAYERS[layer], 0)).insert(db.DBox(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1)))
+    number = LAYERS[layer] if isinstance(layer, str) else layer
+    top.shapes(ly.layer(number, 0)).insert(db.DBox(snap(min(x0, x1)), snap(min(y0, y1)), snap(max(x0, x1)), snap(max(y0, y1))))
+
+
+def cuts(number, x0, y0, x1, y1):
+    """Via1-4 wherever a cut fits CUT_MARGIN inside the box, on one lattice for the whole cell,
+    so that overlapping boxes never make cuts too close."""
+    zones.setdefault(number, db.Region()).insert(db.Box(*(round(snap(v) / ly.dbu) for v in (x0, y0, x1, y1))))
+
+
+def place_cuts():
+    unit = round(1 / ly.dbu)
+    size, margin = round(CUT * unit), round(CUT_MARGIN * unit)
+    pitch = [round(p * unit) for p in CUT_PITCH]
+    for number, zone in zones.items():
+        zone.merge()
+        area = zone.bbox()
+        found = db.Region()
+        for i in range(area.left // pitch[0] - 1, area.right // pitch[0] + 2):
+            for j in range(area.bottom // pitch[1] - 1, area.top // pitch[1] + 2):
+                x, y = i * pitch[0] - size // 2, j * pitch[1] - size // 2
+                found.insert(db.Box(x - margin, y - margin, x + size + margin, y + size + margin))
+        for polygon in found.inside(zone).each():
+            top.shapes(ly.layer(number, 0)).insert(polygon.bbox().enlarged(-margin, -margin))
+
+
+def stack(x0, y0, x1, y1, low="M2", high="M5"):
+    """The box on every metal from low to high, with a full via array between each pair."""
+    names = METALS[METALS.index(low):METALS.index(high) + 1]
+    for name in names:
+        box(name, x0, y0, x1, y1)
+    for name in names[:-1]:
+        cuts(CUTS[name], x0, y0, x1, y1)
+
+
+def top_vias(xs, ys):
+    for x in xs:
+        for y in ys:
+            box(TOP_VIA, x - TV / 2, y - TV / 2, x + TV / 2, y + TV / 2)
+
+
+def pair(centre, n=2):
+    """n TopVia1 centres about centre."""
+    return [centre + (k - (n - 1) / 2) * TV_PITCH for k in range(n)]
 
 
 def hline(layer, x0, x1, y, w):
@@ -100,13 +158,18 @@ def block(n, yc, pairs=False):
     return xs, units
 
 
-def ladder(xs, units, yc, width=0.4, bus=0.62):
-    """The collectors: Metal1 across the channel at each column, and along its middle. (Metal2
-    on vias gave more capacitance: 11.4 against 10.7 fF on cas_e.)"""
-    for x, y, flip, _ in units:
-        x0, y0, x1, y1 = bar(C_BAR, x, y, flip)
-        vline("M1", x, y1 if flip else y0, yc, width)
-    hline("M1", xs[0] - width / 2, xs[-1] + width / 2, yc, bus)
+def columns(xs, yc, shift=0.0):
+    """The collectors: a Metal1-5 stack across the channel at each column, joining the bars that
+    face each other, with a 2x2 TopVia1 array at its middle. shift moves the TopVia1s (and the
+    stack's outer edge) away from the axis, to clear a TopMetal1 line on the axis."""
+    reach = ROW - C_BAR[1]                     # the bars' outer edge from the channel's middle
+    for x in xs:
+        out = 1 if x > 0 else -1
+        box("M1", x - COLUMN_M1, yc - reach, x + COLUMN_M1, yc + reach)
+        x0, x1 = sorted((x - out * COLUMN, x + out * max(COLUMN, shift + 0.73)))
+        box("M1", x0, yc - reach, x1, yc + reach)
+        stack(x0, yc - reach + 0.07, x1, yc + reach - 0.07, "M1", "M5")
+        top_vias(pair(x + out * shift), pair(yc))
 
 
 def crossover(ya, yb, w, x_left, x_right, far_left, far_right, xc=0.0, layer="M2", jumper="M3"):
@@ -160,12 +223,33 @@ x_side = half12 + 1.0                       # side connectors of the base tracks
 x_tie = half + 2.99                         # centre of the ptap strips at the rows' ends
 x_via = half + 4.6                          # gnd and MIM via stacks
 m5_in = half + 6.2                          # inner edge of the MIMs' bottom plates
+if N12 % 2 or N45 % 2:
+    raise ValueError("the straps need an even count a side: a column on the axis would meet the gnd spine and the e4/e5 links")
 xs12, ce = block(N12, Y12)
-ladder(xs12, ce, Y12)
-label("M1", "cas_e", xs12[0], Y12)
-for y in (Y12 - ROW, Y12 + ROW):            # the emitters' gnd strips, one a row
-    box("M2", -x_via - 0.35, y - 0.77, x_via + 0.35, y + 0.77)
-label("M2", "gnd", 0, Y12 - ROW)
+rows12 = sorted({bar(E_PAD, 0, y, f)[1::2] for _, y, f, _ in ce})
+x_end12 = max(xs12) + E_PAD[2]              # the outer units' emitter edge
+
+# cas_e: TopMetal1 over the channel, on each side of the gnd spine, fed from Q3 at its middle
+columns(xs12, Y12, shift=TV_PITCH / 2)
+feeds = []
+for sign in (-1, 1):
+    own = sorted(abs(x) for x in xs12 if x * sign > 0)
+    feeds.append(sign * sum(own) / len(own))
+    box("TM1", sign * (own[0] - 0.63), Y12 - 1.05, sign * (own[-1] + 1.47), Y12 + 1.05)
+label("TM1", "cas_e", feeds[0], Y12)
+
+# gnd: Metal2-5 along each row, a spine on the axis, TopMetal1 over the spine and the rows' middles
+for y0, y1 in rows12:
+    box("M2", -x_via - 0.35, y0, x_via + 0.35, y1)   # on to the ties and the MIM plates
+    stack(-x_end12, y0, x_end12, y1)
+    yr = (y0 + y1) / 2
+    box("TM1", -4.0, yr - 0.82, 4.0, yr + 0.82)
+    top_vias(pair(0, 9), [yr])
+stack(-0.82, rows12[0][0], 0.82, rows12[1][1])
+box("TM1", -1.05, Y12 - ROW, 1.05, Y12 + ROW)
+top_vias(pair(0), pair(Y12, 7))
+label("TM1", "gnd", 0, Y12)
+
 ends = bases(ce, Y12, x_side)
 for sign, net in ((-1, "b1"), (1, "b2")):   # each net's two near tracks joined at its side
     for y in ends:
@@ -176,11 +260,21 @@ for sign, net in ((-1, "b1"), (1, "b2")):   # each net's two near tracks joined 
 # CASCODE Q3 ON THE AXIS
 x3 = -(Q3_NX - 1) * EMITTER_PITCH / 2       # its first emitter
 place(kit_cell("npn13G2", Nx=Q3_NX), x3, Y3)
-via("M1", "M4", 0, Y12)                     # cas_e: from the ladder up to Q3's emitter bar
-vline("M4", 0, Y12, Y3, 0.7)
-via("M2", "M4", 0, Y3)
-box("M1", -1.0, Y3 + C_BAR[1], 1.0, Y3 + OUT[3] - 0.6)  # mid leaves the collector upward
-label("M1", "mid", 0, Y3 + 2.5)
+x3_end = -x3 + E_PAD[2]                     # its emitter and collector bars end here
+n3 = int((2 * x3_end - 0.2 - TV) // TV_PITCH) + 1
+# cas_e: the emitter bar up to TopMetal1, and down to the channel at both feeds
+stack(-x3_end, Y3 + E_PAD[1], x3_end, Y3 + E_PAD[3])
+top_vias(pair(0, n3), [Y3 + E_PAD[1] + 0.31])
+box("TM1", -x3_end + 0.05, Y3 - 1.2, x3_end - 0.05, Y3 + 0.44)
+for x in feeds:
+    box("TM1", x - 1.0, Y12, x + 1.0, Y3)
+# mid: the collector bar up to TopMetal1 above Q3
+box("M1", -x3_end, Y3 + 1.02, x3_end, Y3 + 2.4)
+cuts(CUTS["M1"], -x3_end, Y3 + 1.08, x3_end, Y3 + 2.4)
+stack(-x3_end, Y3 + 1.08, x3_end, Y3 + 3.25)
+top_vias(pair(0, n3), [Y3 + 2.9])
+box("TM1", -x3_end + 0.05, Y3 + 2.08, x3_end - 0.05, Y3 + 3.72)
+label("TM1", "mid", 0, Y3 + 2.9)
 yb3 = Y3 + (B_BAR[1] + B_BAR[3]) / 2        # vb_cas: the base bar on to the left, then Metal2
 box("M1", x3 + OUT[0] - 1.2, Y3 + B_BAR[1], x3 + B_BAR[0], Y3 + B_BAR[3])
 via("M1", "M2", x3 + OUT[0] - 0.8, yb3)
@@ -189,31 +283,41 @@ label("M2", "vb_cas", x3 + OUT[0] - 4.0, yb3)
 
 # CB BLOCK, Q4 AND Q5
 xs45, cb = block(N45, Y45, pairs=True)    # e4 and e5 then change rows once, on the axis
-ladder(xs45, cb, Y45, bus=0.4)
-label("M1", "quad", 0, Y45)
+columns(xs45, Y45)
+box("TM1", xs45[0] - 1.05, Y45 - 1.05, xs45[-1] + 1.05, Y45 + 1.05)
+label("TM1", "quad", 0, Y45)
+for x, y, flip, _ in cb:
+    stack(*bar(E_PAD, x, y, flip))
 ends = bases(cb, Y45, half45 + 1.0)
 for sign, net in ((-1, "vb_cb"), (1, "vtune")):
     vline("M2", sign * (half45 + 1.0), ends[0] - 0.35, ends[1] + 0.35, 0.7)
     hline("M2", sign * (half45 + 1.0), sign * x_via, Y45, 0.7)
     label("M2", net, sign * (half45 + 1.0), Y45)
-# e4 (A) and e5 (B): from unit to unit, in its lane along a row (Metal3), across between rows (Metal4)
-for side, lane in ((1, LANE), (-1, -LANE)):
-    path = sorted((x, y) for x, y, _, s in cb if s == side)
-    for (xa, ya), (xb, yb) in zip(path, path[1:]):
-        if ya == yb:
-            hline("M3", xa, xb, ya + lane, W_E)
-            continue
-        xj = (xa + xb) / 2 - side * JOG
-        hline("M3", xa, xj + W_E / 2, ya + lane, W_E)
-        via("M3", "M4", xj, ya + lane, 1, 1)
-        vline("M4", xj, min(ya, yb) + lane - W_E / 2, max(ya, yb) + lane + W_E / 2, W_E)
-        via("M3", "M4", xj, yb + lane, 1, 1)
-        hline("M3", xj - W_E / 2, xb, yb + lane, W_E)
-    for x, y in path:
-        via("M2", "M3", x, y + lane, 3, 1)
-    x_end, y_end = path[0] if side > 0 else path[-1]
-    hline("M3", x_end, -side * half45, y_end + lane, W_E)
-    label("M3", "e4" if side > 0 else "e5", -side * half45, y_end + lane)
+
+# e4 and e5: Metal4-5 along each pair and down a link beside the axis; e4 crosses e5's link on
+# TopMetal1 at the lower row, e5 crosses back below the block on TopMetal1
+y_t, y_b = Y45 + ROW, Y45 - ROW
+(_, t0, _, t1), (_, b0, _, b1) = bar(E_PAD, 0, y_t, True), bar(E_PAD, 0, y_b, False)
+x_out = max(xs45) + E_PAD[2]
+x_unit = min(abs(x) for x in xs45)          # the inner units
+x_in = x_unit + E_PAD[0]                    # their inner emitter edge
+x_link = (LINK[0] + LINK[1]) / 2
+stack(-x_out, t0, -LINK[0], t1, "M4", "M5")             # e4
+stack(-LINK[1], y_b - 0.8, -LINK[0], t1, "M4", "M5")
+stack(x_in, b0, x_out, b1, "M4", "M5")
+top_vias(pair(-x_link), pair(y_b))
+top_vias(pair(x_unit), pair(y_b))
+box("TM1", -x_link - 1.05, y_b - 1.05, x_unit + 1.05, y_b + 1.05)
+label("TM1", "e4", (x_unit - x_link) / 2, y_b)
+stack(LINK[0], t0, x_out, t1, "M4", "M5")               # e5
+stack(LINK[0], E5_CROSS - 0.8, LINK[1], t1, "M4", "M5")
+stack(-x_out, b0, -x_in, b1, "M4", "M5")
+stack(-x_unit + E_PAD[0], E5_CROSS - 0.8, -x_in, b1, "M4", "M5")
+for x in (x_link, -x_unit):
+    stack(x - 1.57, E5_CROSS - 0.8, x + 1.57, E5_CROSS + 0.8, "M4", "M5")
+    top_vias(pair(x, 4), [E5_CROSS])
+box("TM1", -x_unit - 1.89, E5_CROSS - 0.82, x_link + 1.89, E5_CROSS + 0.82)
+label("TM1", "e5", (x_link - x_unit) / 2, E5_CROSS)
 
 # BYPASS MIMS, GND AND SUBSTRATE TIES
 mim = kit_cell("cmim", w=MIM, l=MIM)
@@ -250,6 +354,7 @@ for sign in (-1, 1):
     vline("M1", xq, Y12 + ROW, Y3 - 2.3, 0.5)
     via("M1", "M2", xq, Y12 + ROW, 1, 3)
 
+place_cuts()
 out = sys.argv[1] if len(sys.argv) > 1 else "build/gds/stack_core.gds"
 os.makedirs(os.path.dirname(out) or ".", exist_ok=True)
 ly.write(out)
