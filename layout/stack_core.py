@@ -22,8 +22,11 @@ CROSS = 1.6          # half width of a base-track crossover
 
 # DC STRAPS (um), sized at 125 C against half the kit's current-density limits
 COLUMN = 0.925       # half width of a collector column's Metal2-5 stack in the channel
-COLUMN_M1 = 1.15     # half width of its Metal1, wider where the unit current leaves the bar
-LINK = (0.25, 2.15)  # e4 (left) and e5 (right) links between the CB rows, from the axis
+COLUMN_M1 = 1.15     # half width of the Metal1 pads on the bars and of the Metal2 between them
+BAR_PAD = 1.07       # height of each Metal1 pad, from the bar's outer edge: two rows of Via1
+TOWER = 1.2          # half height of the column's via tower at the channel's middle
+LINK = (0.35, 2.2)   # e4 (left) and e5 (right) links between the CB rows, from the axis
+STRAP = 0.6          # the lower pairs' straps reach this far past the emitters, over the base side
 E5_CROSS = 19.58     # e5's TopMetal1 crossing under the CB block
 
 # the npn13G2 Nx=1 PCell about its emitter, unmirrored: collector and base bars (Metal1), emitter (Metal2)
@@ -159,16 +162,19 @@ def block(n, yc, pairs=False):
 
 
 def columns(xs, yc, shift=0.0):
-    """The collectors: a Metal1-5 stack across the channel at each column, joining the bars that
-    face each other, with a 2x2 TopVia1 array at its middle. shift moves the TopVia1s (and the
-    stack's outer edge) away from the axis, to clear a TopMetal1 line on the axis."""
+    """The collectors: Via1 on each bar that faces the channel, Metal2 across the channel at each
+    column, and a tower from Metal2 to TopVia1 (2x2) at the channel's middle. shift moves the
+    TopVia1s (and the tower's outer edge) away from the axis, to clear a TopMetal1 line on it."""
     reach = ROW - C_BAR[1]                     # the bars' outer edge from the channel's middle
     for x in xs:
         out = 1 if x > 0 else -1
-        box("M1", x - COLUMN_M1, yc - reach, x + COLUMN_M1, yc + reach)
+        for sign in (-1, 1):
+            y0, y1 = sorted((yc + sign * reach, yc + sign * (reach - BAR_PAD)))
+            box("M1", x - COLUMN_M1, y0, x + COLUMN_M1, y1)
+            cuts(CUTS["M1"], x - COLUMN_M1, y0, x + COLUMN_M1, y1)
+        box("M2", x - COLUMN_M1, yc - reach + 0.17, x + COLUMN_M1, yc + reach - 0.17)
         x0, x1 = sorted((x - out * COLUMN, x + out * max(COLUMN, shift + 0.73)))
-        box("M1", x0, yc - reach, x1, yc + reach)
-        stack(x0, yc - reach + 0.07, x1, yc + reach - 0.07, "M1", "M5")
+        stack(x0, yc - TOWER, x1, yc + TOWER)
         top_vias(pair(x + out * shift), pair(yc))
 
 
@@ -238,16 +244,16 @@ for sign in (-1, 1):
     box("TM1", sign * (own[0] - 0.63), Y12 - 1.05, sign * (own[-1] + 1.47), Y12 + 1.05)
 label("TM1", "cas_e", feeds[0], Y12)
 
-# gnd: Metal2-5 along each row, a spine on the axis, TopMetal1 over the spine and the rows' middles
+# gnd: Metal2 along each row, up to TopMetal1 between the inner units, and a TopMetal1 spine on
+# the axis. The outer units' current stays on Metal2 until it passes under the cas_e feeds.
+x_in12 = min(abs(x) for x in xs12) + E_PAD[2]
 for y0, y1 in rows12:
     box("M2", -x_via - 0.35, y0, x_via + 0.35, y1)   # on to the ties and the MIM plates
-    stack(-x_end12, y0, x_end12, y1)
+    stack(-x_in12, y0, x_in12, y1)
     yr = (y0 + y1) / 2
-    box("TM1", -4.0, yr - 0.82, 4.0, yr + 0.82)
-    top_vias(pair(0, 9), [yr])
-stack(-0.82, rows12[0][0], 0.82, rows12[1][1])
+    box("TM1", -4.0, yr - 1.06, 4.0, yr + 1.06)
+    top_vias(pair(0, 9), pair(yr))
 box("TM1", -1.05, Y12 - ROW, 1.05, Y12 + ROW)
-top_vias(pair(0), pair(Y12, 7))
 label("TM1", "gnd", 0, Y12)
 
 ends = bases(ce, Y12, x_side)
@@ -269,9 +275,10 @@ box("TM1", -x3_end + 0.05, Y3 - 1.2, x3_end - 0.05, Y3 + 0.44)
 for x in feeds:
     box("TM1", x - 1.0, Y12, x + 1.0, Y3)
 # mid: the collector bar up to TopMetal1 above Q3
-box("M1", -x3_end, Y3 + 1.02, x3_end, Y3 + 2.4)
-cuts(CUTS["M1"], -x3_end, Y3 + 1.08, x3_end, Y3 + 2.4)
-stack(-x3_end, Y3 + 1.08, x3_end, Y3 + 3.25)
+box("M1", -x3_end, Y3 + 1.02, x3_end, Y3 + 1.9)      # Via1 on the bar, Metal2 on to a tower clear of cas_e's
+box("M2", -x3_end, Y3 + 1.05, x3_end, Y3 + 1.9)
+cuts(CUTS["M1"], -x3_end, Y3 + 1.02, x3_end, Y3 + 1.9)
+stack(-x3_end, Y3 + 1.9, x3_end, Y3 + 3.25)
 top_vias(pair(0, n3), [Y3 + 2.9])
 box("TM1", -x3_end + 0.05, Y3 + 2.08, x3_end - 0.05, Y3 + 3.72)
 label("TM1", "mid", 0, Y3 + 2.9)
@@ -303,16 +310,20 @@ x_unit = min(abs(x) for x in xs45)          # the inner units
 x_in = x_unit + E_PAD[0]                    # their inner emitter edge
 x_link = (LINK[0] + LINK[1]) / 2
 stack(-x_out, t0, -LINK[0], t1, "M4", "M5")             # e4
-stack(-LINK[1], y_b - 0.8, -LINK[0], t1, "M4", "M5")
-stack(x_in, b0, x_out, b1, "M4", "M5")
+stack(-x_in - 2 * E_PAD[2], t0, -LINK[0], t1, "M3", "M5")
+stack(-LINK[1], y_b - 0.8, -LINK[0], t1, "M3", "M5")
+stack(x_in, b0 - STRAP, x_out, b1, "M3", "M5")
 top_vias(pair(-x_link), pair(y_b))
-top_vias(pair(x_unit), pair(y_b))
-box("TM1", -x_link - 1.05, y_b - 1.05, x_unit + 1.05, y_b + 1.05)
+top_vias(pair(x_unit + TV_PITCH, 4), pair(y_b))
+box("TM1", -x_link - 1.05, y_b - 1.05, x_unit + TV_PITCH + 1.89, y_b + 1.05)
 label("TM1", "e4", (x_unit - x_link) / 2, y_b)
 stack(LINK[0], t0, x_out, t1, "M4", "M5")               # e5
+stack(LINK[0], t0, x_in + 2 * E_PAD[2], t1, "M3", "M5")
 stack(LINK[0], E5_CROSS - 0.8, LINK[1], t1, "M4", "M5")
-stack(-x_out, b0, -x_in, b1, "M4", "M5")
-stack(-x_unit + E_PAD[0], E5_CROSS - 0.8, -x_in, b1, "M4", "M5")
+stack(LINK[0], E5_CROSS + 1.4, LINK[1], t1, "M3", "M4")   # Metal3 clear of the base crossover
+stack(-x_out, b0 - STRAP, -x_in, b1, "M3", "M5")
+stack(-x_unit - 1.85, E5_CROSS - 0.8, -x_in, b1, "M4", "M5")
+stack(-x_unit - 1.85, E5_CROSS + 1.4, -x_in, b1, "M3", "M4")
 for x in (x_link, -x_unit):
     stack(x - 1.57, E5_CROSS - 0.8, x + 1.57, E5_CROSS + 0.8, "M4", "M5")
     top_vias(pair(x, 4), [E5_CROSS])
