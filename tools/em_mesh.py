@@ -27,6 +27,10 @@ PER_UM = {"Metal1": 0.5, "Metal2": 1.0, "Metal3": 1.0, "Metal4": 1.0, "Metal5": 
 SMOOTH = 1
 PER_VIA = {"Via1": 0.2, "Via2": 0.2, "Via3": 0.2, "Via4": 0.2, "TopVia1": 0.7}  # mA
 
+# A port stands for the wire that continues its strap: the labelled metal within PORT_RADIUS um of
+# the label is held at one potential.
+PORT_RADIUS = 2.0
+
 # CELLS
 # Only these kit cells are wiring; the metal of any other cell instance belongs to its device.
 WIRING_CELLS = ("via_stack",)
@@ -245,7 +249,7 @@ class _Grid:
         self.index = -np.ones(self.present.shape, dtype=np.int64)
 
 
-def solve_net(net, injections, pitch=0.1, dbu=0.001, port_radius=1.0, sheet=None, cut=None, reference=None):
+def solve_net(net, injections, pitch=0.1, dbu=0.001, port_radius=PORT_RADIUS, sheet=None, cut=None, reference=None):
     """Currents in one net's wiring.
 
     injections: (key, layer, Region, mA) for each device terminal, positive into the net, spread
@@ -320,19 +324,18 @@ def solve_net(net, injections, pitch=0.1, dbu=0.001, port_radius=1.0, sheet=None
     via_counts = {}
     for name, region in net.vias.items():
         _, low, high = VIAS[name]
-        if low not in grids or high not in grids:
-            raise LayoutError(f"{net.name}: {name} without {low} or {high}")
         links = []
         for polygon in region.each():
             pb = polygon.bbox()
             parts = []
-            for iy, ix, share in tiles_under(pb, grids[low]):
-                a, b = nearest(grids[low], iy, ix), nearest(grids[high], iy, ix)
-                if a is None or b is None:
-                    raise LayoutError(f"{net.name}: {name} at {pb.center()} lands on no {low} or {high} tile")
-                parts.append((a, b, share / cut[name]))
-                couple(a, b, share / cut[name])
-            links.append((parts, pb.center()))
+            for iy, ix, share in tiles_under(pb, grids.get(low) or grids[high]):
+                a = nearest(grids[low], iy, ix) if low in grids else None
+                b = nearest(grids[high], iy, ix) if high in grids else None
+                if a is not None and b is not None:
+                    parts.append((a, b, share / cut[name]))
+                    couple(a, b, share / cut[name])
+            if parts:                        # a cut with no metal of the net on one side carries nothing
+                links.append((parts, pb.center()))
         via_links[name] = links
         via_counts[name] = len(links)
 
