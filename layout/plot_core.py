@@ -10,7 +10,7 @@ PNG = sys.argv[2] if len(sys.argv) > 2 else "doc/stack_core.png"
 LYP = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "klayout", "tech", "sg13g2.lyp")
 # drawn layers worth seeing at this scale, from the substrate up; the rest stay hidden
 SHOWN = {(1, 0), (14, 0), (8, 0), (10, 0), (30, 0), (50, 0), (67, 0), (126, 0), (36, 0), (33, 0),
-         (8, 25), (10, 25), (30, 25), (50, 25)}
+         (8, 25), (10, 25), (30, 25), (50, 25), (67, 25), (126, 25)}
 
 view = lay.LayoutView()
 view.load_layout(GDS, True)
