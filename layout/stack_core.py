@@ -268,20 +268,24 @@ x3 = -(Q3_NX - 1) * EMITTER_PITCH / 2       # its first emitter
 place(kit_cell("npn13G2", Nx=Q3_NX), x3, Y3)
 x3_end = -x3 + E_PAD[2]                     # its emitter and collector bars end here
 n3 = int((2 * x3_end - 0.2 - TV) // TV_PITCH) + 1
-# cas_e: the emitter bar up to TopMetal1, and down to the channel at both feeds
-stack(-x3_end, Y3 + E_PAD[1], x3_end, Y3 + E_PAD[3])
-top_vias(pair(0, n3), [Y3 + E_PAD[1] + 0.31])
-box("TM1", -x3_end + 0.05, Y3 - 1.2, x3_end - 0.05, Y3 + 0.44)
+# cas_e: the emitter bar up to TopMetal1, and down to the channel at both feeds. Its Metal3-5
+# and TopMetal1 step down over the base side and mid's tower steps up, because the coupling
+# across Q3 lowers its least VCE under drive.
+box("M2", -x3_end, Y3 + E_PAD[1], x3_end, Y3 + E_PAD[3])
+cuts(CUTS["M2"], -x3_end, Y3 + E_PAD[1], x3_end, Y3 + 0.45)   # two rows of Via2 on the bar
+stack(-x3_end, Y3 - 1.7, x3_end, Y3 + 0.45, "M3", "M5")
+top_vias(pair(0, n3), [Y3 - 1.2])
+box("TM1", -x3_end + 0.05, Y3 - 2.0, x3_end - 0.05, Y3 - 0.36)
 for x in feeds:
     box("TM1", x - 1.0, Y12, x + 1.0, Y3)
 # mid: the collector bar up to TopMetal1 above Q3
-box("M1", -x3_end, Y3 + 1.02, x3_end, Y3 + 1.9)      # Via1 on the bar, Metal2 on to a tower clear of cas_e's
-box("M2", -x3_end, Y3 + 1.05, x3_end, Y3 + 1.9)
+box("M1", -x3_end, Y3 + 1.02, x3_end, Y3 + 1.9)      # Via1 on the bar, Metal2 on to the tower
+box("M2", -x3_end, Y3 + 1.05, x3_end, Y3 + 2.4)
 cuts(CUTS["M1"], -x3_end, Y3 + 1.02, x3_end, Y3 + 1.9)
-stack(-x3_end, Y3 + 1.9, x3_end, Y3 + 3.25)
-top_vias(pair(0, n3), [Y3 + 2.9])
-box("TM1", -x3_end + 0.05, Y3 + 2.08, x3_end - 0.05, Y3 + 3.72)
-label("TM1", "mid", 0, Y3 + 2.9)
+stack(-x3_end, Y3 + 2.4, x3_end, Y3 + 3.5)
+top_vias(pair(0, n3), [Y3 + 3.05])
+box("TM1", -x3_end + 0.05, Y3 + 2.26, x3_end - 0.05, Y3 + 3.9)   # 1.64 um below e5's crossing
+label("TM1", "mid", 0, Y3 + 3.05)
 yb3 = Y3 + (B_BAR[1] + B_BAR[3]) / 2        # vb_cas: the base bar on to the left, then Metal2
 box("M1", x3 + OUT[0] - 1.2, Y3 + B_BAR[1], x3 + B_BAR[0], Y3 + B_BAR[3])
 via("M1", "M2", x3 + OUT[0] - 0.8, yb3)
