@@ -469,3 +469,108 @@ set it: 257 CPU-min would fill 8 cores in about 32 min.
   make sim on the shared ngspice run); in the last every bench ran slower alike (a wake-up corner
   20 min against 15, the fast power-down corner 15 min against 12), so the wall time on this
   machine varies by about a quarter from run to run.
+
+## Current density in the drawn core
+
+Every DC path of the drawn core runs on wide straps of the upper metals with via arrays, sized
+for its worst DC current at 125 C against half the kit's limits: 0.5 mA/um on Metal1, 1 mA/um on
+Metal2 to Metal5, 7.5 mA/um on TopMetal1, 0.2 mA a via on Via1 to Via4 and 0.7 mA on TopVia1.
+The worst case is fast (3.0 V, 125 C), where the stack carries 7.47 mA: 3.63 mA through Q4 and
+e4, 3.84 mA through Q5 and e5, and 0.91 to 0.96 mA through each Nx=1 unit. The straps, and the
+worst ratio of current to the halved limit on each net at fast:
+
+| Net | Current at fast | Straps | Vias | Worst at fast |
+|---|---|---|---|---|
+| quad, cas_e (collectors) | 0.93 mA a unit | Metal1 pad 2.3 um wide on each bar, Metal2 2.3 um across the channel, a Metal2-5 tower 1.85 by 2.4 um at each column, TopMetal1 2.1 um along the channel | 8 or 10 Via1 a unit, 20 of each of Via2-4 and 4 TopVia1 a column | 0.67 (TopVia1) |
+| cas_e (to Q3) | 7.47 mA | two TopMetal1 feeds 2 um wide, Metal2-5 over Q3's emitter bar (14.8 um), TopMetal1 1.64 um over its base side | 70 Via2, 140 each of Via3-4, 17 TopVia1 | 0.67 (TopVia1) |
+| mid | 7.47 mA | Metal1 and Metal2 along Q3's collector bar, a Metal2-5 tower 14.8 by 1.1 um, TopMetal1 1.64 um | 70 each of Via1-4, 17 TopVia1 | 0.65 (TopVia1) |
+| gnd | 0.93 mA a unit, 7.49 mA in all | Metal2 1.55 um along each CE row, Metal2-5 between the inner units, TopMetal1 2.1 by 8 um over each row and a 2.1 um spine on the axis | 142 each of Via2-4, 18 TopVia1 a row | 0.68 (Metal2 of the outer units) |
+| e4, e5 | 3.63, 3.84 mA | Metal2-5 over each emitter, Metal4-5 (outer) and Metal3-5 (inner) along each pair, a Metal3-5 link 1.85 um wide between the rows, TopMetal1 crossings 2.1 um (e4) and 1.64 um (e5) | 12 Via2 a unit, 12 (e4) and 8 (e5) TopVia1 | 0.86, 0.87 (Metal5 of the links) |
+
+The bases (b1, b2, vb_cb, vtune) carry under 10 uA and stay on their former tracks (ratio under
+0.01), and vb_cas reads 0.09. The Via1 lattice puts 10 cuts on each inner column's pads and 8 on
+the outer ones. Each of Q1, Q2, Q4 and Q5 has two units of each, so the two sides see the same
+collector resistance.
+
+### The em bench
+
+`benches/em.py` (bench `em`, row `em_ratio`, at most 1 at fast and slow_hot) reads the GDS with
+klayout.db. Each net is found by its port label, each npn13G2 terminal by the PCell's pin shapes,
+and the devices on each net must match the schematic. The wiring of each net becomes a mesh of
+0.1 um tiles on every metal, with the sheet and via resistances of the kit's typical ITF file
+(`tools/em_mesh.py`). Widths and via counts are therefore taken from the drawn shapes, never from
+the layout script's constants. The currents come from a 5 ns driven run of the harmonics deck at
+78.5 GHz on the extracted core, with a 0 V source in series with every collector and emitter,
+averaged over the last 16 input periods (the stack current then changes by 0.12% from the window
+before at fast). The net's port (the metal within 2 um of its label) is held at 0 V. The bench
+prints `em_ratio` once for each net, the worst layer of each net, the via counts, the spread of
+potential among parallel units (`em_dv_NET_mv`) and the net and place of the worst ratio.
+
+| Corner | Stack current | em_ratio | Worst place | CPU time |
+|---|---|---|---|---|
+| fast | 7.47 mA | 0.866 | e5, Metal5 of its link at (2.2, 20.4) um | 93 s (89 s ngspice, 2.4 s mesh) |
+| slow_hot | 4.79 mA | 0.567 | e5, Metal5 at the same place | 74 s |
+
+Both from `signoff sim signoff/korwa.toml em --corner CORNER` on commit 9e0c004. The planted
+fault `em_narrow_quad` (the quad strap drawn as one Metal2 track 0.4 um wide) reads 8.81 at fast
+on quad's Metal2, from the same command on a patched copy. The unit tests (`tests/test_em.py`)
+check a strap, a narrow line, a via array and a single via against figures worked by hand.
+
+The former core, meshed with the same fast currents (a script outside the project), read 18.7 on
+quad's Metal1 ladder, 12.9 on cas_e's Metal1, 9.1 and 9.6 on the e4 and e5 Metal3 chains and 4.9
+on gnd's Metal5. Its emitter potentials spread by 44 mV (e4), 46 mV (e5) and 61 mV (gnd) among
+the units. The strapped core spreads by 1.39 mV (e4), 1.03 mV (e5) and 0.35 mV (gnd) at fast.
+The e4 and e5 spread is left because each side's upper pair reaches its port through the link,
+about 4% of a unit's current at 125 C. gnd's spread is between the inner and outer units,
+which each of Q1 and Q2 has alike.
+
+### Harmonics on the strapped core
+
+Every row of the harmonics bench was run on commit 9e0c004 at the four corners
+(`signoff sim signoff/korwa.toml harmonics --corner CORNER`, 10 mismatch samples at 78.5 GHz in
+each):
+
+| Corner | 4f0 at 76, 78.5, 81 GHz | Worst rejection | Worst under mismatch | Least driven VCE (Q3 to Q7) | CPU time |
+|---|---|---|---|---|---|
+| typical | 4.27, 5.23, 5.72 dBm | 39.1 dBc (2f0, 81 GHz) | 32.9 dBc | 0.293 V (Q3, 81 GHz), missed | 35 min |
+| slow_hot | -2.55, -2.59, -3.32 dBm | 35.5 dBc (2f0, 81 GHz) | 31.2 dBc | 0.562 V | 23 min |
+| fast | 3.76, 4.95, 6.01 dBm | 32.0 dBc (2f0, 76 GHz) | 29.9 dBc | 0.267 V (Q4, 81 GHz), missed | 34 min |
+| slow | 1.09, 1.44, 1.44 dBm | 24.9 dBc (2f0, 81 GHz) | 24.2 dBc | 0.404 V | 29 min |
+
+pout, rejection and rejection_mismatch hold at every corner, and so do the other rows of the
+bench except driven_vce_least. The drawn core's own configuration (`signoff run
+signoff/stack_core.toml`, 2.8 min, 9.5 CPU-min) passes on the same commit: no DRC violation,
+LVS matched (20 devices, 10 ports), the planted core_base_strap caught by LVS, and core_pout
+5.23, 1.44, -2.59 and 4.95 dBm at typical, slow, slow_hot and fast.
+
+- **Least driven VCE.** With the first strapped drawing (commit 54051e6) the row
+  driven_vce_least (at least 0.3 V) failed at typical, where Q3 reached 0.284 V at 81 GHz and
+  0.297 V at 78.5 GHz, and at fast, where Q4 reached 0.264 V at 81 GHz. The straps raised the
+  extracted couplings across Q3 (cas_e to mid, 1.2 to 7.1 fF) and across Q4 and Q5 (e4 and e5
+  to quad, 0.7 to 5.7 and 5.1 fF, and e4 to e5, 0.7 to 5.6 fF). We found the cause with the
+  typical deck at 81 GHz that signoff wrote, with the core's extracted netlist swapped (runs
+  outside CI). The former core gave 0.315 V on Q3 and 0.470 V on Q4, and the strapped core 0.284
+  and 0.364 V. Setting only cas_e to mid back to 1.2 fF gave Q3 0.305 V. Setting every coupling
+  of e4, e5 and quad back gave Q4 0.423 V and Q3 0.289 V.
+- **Attempt, stepped Q3 straps.** cas_e's Metal3-5 and TopMetal1 over Q3 were moved down over
+  its base side and mid's tower up by 0.5 um (commit 9e0c004). cas_e to mid fell to 6.1 fF, Q3
+  rose to 0.293 V and Q4 to 0.381 V at typical and 81 GHz, and Q4 reached 0.267 V at fast.
+  Extraction of mid cut down to its Metal1 and Metal2 along the collector bar still gave 4.3 fF
+  to cas_e. That metal must stay, because the bar's 7.47 mA on 14.8 um of Metal1 alone would be
+  0.505 mA/um, over the halved limit.
+- **Bias check.** With vb_cas 20 mV lower at the core (an ideal source in series, typical,
+  81 GHz, first drawing), Q3 reached 0.300 V and the least VCE of Q1 and Q2 fell from 0.566 to
+  0.554 V.
+- **Fast.** The fast deck at 81 GHz, with the core swapped the same way, gave Q4 0.267 V on the
+  stepped drawing (as signoff's run), 0.367 V with every coupling of e4, e5 and quad set back
+  to the former core's, and 0.443 V on the former core. Keeping the e4 and e5 links on Metal5
+  alone would cut e4 to e5 from 5.6 to 3.1 fF and each to quad by about 1.3 fF (extraction
+  only), but a link then carries 3.8 mA on 1.85 um of Metal5, twice the halved limit.
+
+The row stays missed at typical (Q3, 81 GHz) and at fast (Q4 and Q5, 81 GHz). Closing it needs
+either a CB block whose e4 and e5 paths leave the quad channel (the links now run between the
+inner collector columns and under the quad strap), or a bias change that gives Q3 and the CB
+pair more VCE, which moves every harmonic row and the trim. Neither was made here.
+
+- **SciPy.** The em bench's mesh solve needs SciPy, which a fresh machine's python3 did not
+  have. It is in requirements.txt, and `pip install -r requirements.txt` brought it.
