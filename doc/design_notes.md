@@ -543,6 +543,17 @@ signoff/stack_core.toml`, 2.8 min, 9.5 CPU-min) passes on the same commit: no DR
 LVS matched (20 devices, 10 ports), the planted core_base_strap caught by LVS, and core_pout
 5.23, 1.44, -2.59 and 4.95 dBm at typical, slow, slow_hot and fast.
 
+The straps add capacitance on every net that they widen (extraction, capacitance only, each
+net's total to all others):
+
+| Net | Former core | Strapped core (9e0c004) |
+|---|---|---|
+| cas_e | 10.7 fF | 23.9 fF |
+| mid | 2.7 fF | 13.8 fF |
+| quad | 5.7 fF | 16.6 fF |
+| e4 | 4.8 fF | 15.9 fF |
+| e5 | 4.7 fF | 17.4 fF |
+
 - **Least driven VCE.** With the first strapped drawing (commit 54051e6) the row
   driven_vce_least (at least 0.3 V) failed at typical, where Q3 reached 0.284 V at 81 GHz and
   0.297 V at 78.5 GHz, and at fast, where Q4 reached 0.264 V at 81 GHz. The straps raised the
