@@ -481,10 +481,10 @@ worst ratio of current to the halved limit on each net at fast:
 
 | Net | Current at fast | Straps | Vias | Worst at fast |
 |---|---|---|---|---|
-| quad, cas_e (collectors) | 0.93 mA a unit | Metal1 pad 2.3 um wide on each bar, Metal2 2.3 um across the channel, a Metal2-5 tower 1.85 by 2.4 um at each column, TopMetal1 2.1 um along the channel | 8 or 10 Via1 a unit, 20 of each of Via2-4 and 4 TopVia1 a column | 0.67 (TopVia1) |
-| cas_e (to Q3) | 7.47 mA | two TopMetal1 feeds 2 um wide, Metal2-5 over Q3's emitter bar (14.8 um), TopMetal1 1.64 um over its base side | 70 Via2, 140 each of Via3-4, 17 TopVia1 | 0.67 (TopVia1) |
+| quad, cas_e (collectors) | 0.93 mA a unit | Metal1 pad 2.3 um wide on each bar, Metal2 2.3 um across the channel, a Metal2-5 tower 1.85 by 2.4 um at each column, TopMetal1 2.1 um along the channel | 8 or 10 Via1 a unit, 20 of each of Via2-4 and 4 TopVia1 a column | 0.67 (a column's TopVia1) |
+| cas_e (to Q3) | 7.47 mA | two TopMetal1 feeds 2 um wide, Metal2 on Q3's emitter bar (14.8 um), Metal3-5 and TopMetal1 1.64 um from it over the base side | 70 Via2, 140 each of Via3-4, 17 TopVia1 | within the net's 0.67 |
 | mid | 7.47 mA | Metal1 and Metal2 along Q3's collector bar, a Metal2-5 tower 14.8 by 1.1 um, TopMetal1 1.64 um | 70 each of Via1-4, 17 TopVia1 | 0.65 (TopVia1) |
-| gnd | 0.93 mA a unit, 7.49 mA in all | Metal2 1.55 um along each CE row, Metal2-5 between the inner units, TopMetal1 2.1 by 8 um over each row and a 2.1 um spine on the axis | 142 each of Via2-4, 18 TopVia1 a row | 0.68 (Metal2 of the outer units) |
+| gnd | 0.93 mA a unit, 7.49 mA in all | Metal2 1.55 um along each CE row, Metal2-5 between the inner units, TopMetal1 2.1 by 8 um over each row and a 2.1 um spine on the axis | 142 each of Via2-4, 18 TopVia1 a row | 0.68 (Metal2, where the outer units' current joins the stack) |
 | e4, e5 | 3.63, 3.84 mA | Metal2-5 over each emitter, Metal4-5 (outer) and Metal3-5 (inner) along each pair, a Metal3-5 link 1.85 um wide between the rows, TopMetal1 crossings 2.1 um (e4) and 1.64 um (e5) | 12 Via2 a unit, 12 (e4) and 8 (e5) TopVia1 | 0.86, 0.87 (Metal5 of the links) |
 
 The bases (b1, b2, vb_cb, vtune) carry under 10 uA and stay on their former tracks (ratio under
@@ -521,7 +521,7 @@ quad's Metal1 ladder, 12.9 on cas_e's Metal1, 9.1 and 9.6 on the e4 and e5 Metal
 on gnd's Metal5. Its emitter potentials spread by 44 mV (e4), 46 mV (e5) and 61 mV (gnd) among
 the units. The strapped core spreads by 1.39 mV (e4), 1.03 mV (e5) and 0.35 mV (gnd) at fast.
 The e4 and e5 spread is left because each side's upper pair reaches its port through the link,
-about 4% of a unit's current at 125 C. gnd's spread is between the inner and outer units,
+up to about 4% of a unit's current at 125 C. gnd's spread is between the inner and outer units,
 which each of Q1 and Q2 has alike.
 
 ### Harmonics on the strapped core
