@@ -25,9 +25,7 @@ COLUMN = 0.925       # half width of a collector column's Metal2-5 stack in the 
 COLUMN_M1 = 1.15     # half width of the Metal1 pads on the bars and of the Metal2 between them
 BAR_PAD = 1.07       # height of each Metal1 pad, from the bar's outer edge: two rows of Via1
 TOWER = 1.2          # half height of the column's via tower at the channel's middle
-LINK = (0.35, 2.2)   # e4 (left) and e5 (right) links between the CB rows, from the axis
-STRAP = 0.6          # the lower pairs' straps reach this far past the emitters, over the base side
-E5_CROSS = 19.58     # e5's TopMetal1 crossing under the CB block
+JOIN = (12.8, 15.2)  # e4 (left) and e5 (right) TopMetal1 joins past the CB block's ends, from the axis
 
 # the npn13G2 Nx=1 PCell about its emitter, unmirrored: collector and base bars (Metal1), emitter (Metal2)
 C_BAR = (-0.925, 1.01, 0.925, 1.25)
@@ -145,19 +143,20 @@ def bar(shape, x, y, flip):
     return (x + x0, y - y1, x + x1, y - y0) if flip else (x + x0, y + y0, x + x1, y + y1)
 
 
-def block(n, yc, pairs=False):
+def block(n, yc, halves=False):
     """Two rows of n Nx=1 units about (0, yc), collectors facing. A (+1) and B (-1) alternate along
-    each row and between the rows (a checkerboard), or with pairs=True stand as the left and right
-    halves of a row, swapped between the rows (a cross-coupled quad). Returns the columns' x and
-    [(x, y, flip, side)]."""
+    each row and between the rows (a checkerboard), or with halves=True stand as the left and right
+    halves of both rows. Returns the columns' x and [(x, y, flip, side)]."""
     unit = kit_cell("npn13G2", Nx=1)
     xs = [(k - (n - 1) / 2) * PITCH for k in range(n)]
     units = []
     for row, (y, flip) in enumerate(((yc + ROW, True), (yc - ROW, False))):
         for k, x in enumerate(xs):
             place(unit, x, y, flip)
-            first = (x <= 0) if pairs else (k % 2 == 0)
-            units.append((x, y, flip, 1 if first == (row == 0) else -1))
+            if halves:
+                units.append((x, y, flip, 1 if x < 0 else -1))
+            else:
+                units.append((x, y, flip, 1 if (k % 2 == 0) == (row == 0) else -1))
     return xs, units
 
 
@@ -268,14 +267,13 @@ x3 = -(Q3_NX - 1) * EMITTER_PITCH / 2       # its first emitter
 place(kit_cell("npn13G2", Nx=Q3_NX), x3, Y3)
 x3_end = -x3 + E_PAD[2]                     # its emitter and collector bars end here
 n3 = int((2 * x3_end - 0.2 - TV) // TV_PITCH) + 1
-# cas_e: the emitter bar up to TopMetal1, and down to the channel at both feeds. Its Metal3-5
-# and TopMetal1 step down over the base side and mid's tower steps up, because the coupling
-# across Q3 lowers its least VCE under drive.
-box("M2", -x3_end, Y3 + E_PAD[1], x3_end, Y3 + E_PAD[3])
-cuts(CUTS["M2"], -x3_end, Y3 + E_PAD[1], x3_end, Y3 + 0.45)   # two rows of Via2 on the bar
-stack(-x3_end, Y3 - 1.7, x3_end, Y3 + 0.45, "M3", "M5")
-top_vias(pair(0, n3), [Y3 - 1.2])
-box("TM1", -x3_end + 0.05, Y3 - 2.0, x3_end - 0.05, Y3 - 0.36)
+# cas_e: the emitter bar's Metal2 on down past the base bar, then a tower to TopMetal1, and down
+# to the channel at both feeds. Nothing of cas_e above Metal2 comes within 2.3 um of mid, because
+# the coupling across Q3 lowers its least VCE under drive.
+box("M2", -x3_end, Y3 - 2.4, x3_end, Y3 + E_PAD[3])
+stack(-x3_end, Y3 - 2.4, x3_end, Y3 - 1.3)
+top_vias(pair(0, n3), [Y3 - 1.85])
+box("TM1", -x3_end + 0.05, Y3 - 3.1, x3_end - 0.05, Y3 - 1.22)
 for x in feeds:
     box("TM1", x - 1.0, Y12, x + 1.0, Y3)
 # mid: the collector bar up to TopMetal1 above Q3
@@ -284,7 +282,7 @@ box("M2", -x3_end, Y3 + 1.05, x3_end, Y3 + 2.4)
 cuts(CUTS["M1"], -x3_end, Y3 + 1.02, x3_end, Y3 + 1.9)
 stack(-x3_end, Y3 + 2.4, x3_end, Y3 + 3.5)
 top_vias(pair(0, n3), [Y3 + 3.05])
-box("TM1", -x3_end + 0.05, Y3 + 2.26, x3_end - 0.05, Y3 + 3.9)   # 1.64 um below e5's crossing
+box("TM1", -x3_end + 0.05, Y3 + 2.26, x3_end - 0.05, Y3 + 3.9)
 label("TM1", "mid", 0, Y3 + 3.05)
 yb3 = Y3 + (B_BAR[1] + B_BAR[3]) / 2        # vb_cas: the base bar on to the left, then Metal2
 box("M1", x3 + OUT[0] - 1.2, Y3 + B_BAR[1], x3 + B_BAR[0], Y3 + B_BAR[3])
@@ -293,7 +291,7 @@ hline("M2", -x_via, x3 + OUT[0] - 0.45, yb3, 0.7)
 label("M2", "vb_cas", x3 + OUT[0] - 4.0, yb3)
 
 # CB BLOCK, Q4 AND Q5
-xs45, cb = block(N45, Y45, pairs=True)    # e4 and e5 then change rows once, on the axis
+xs45, cb = block(N45, Y45, halves=True)   # Q4 on the left, Q5 on the right
 columns(xs45, Y45)
 box("TM1", xs45[0] - 1.05, Y45 - 1.05, xs45[-1] + 1.05, Y45 + 1.05)
 label("TM1", "quad", 0, Y45)
@@ -305,34 +303,21 @@ for sign, net in ((-1, "vb_cb"), (1, "vtune")):
     hline("M2", sign * (half45 + 1.0), sign * x_via, Y45, 0.7)
     label("M2", net, sign * (half45 + 1.0), Y45)
 
-# e4 and e5: Metal4-5 along each pair and down a link beside the axis; e4 crosses e5's link on
-# TopMetal1 at the lower row, e5 crosses back below the block on TopMetal1
-y_t, y_b = Y45 + ROW, Y45 - ROW
-(_, t0, _, t1), (_, b0, _, b1) = bar(E_PAD, 0, y_t, True), bar(E_PAD, 0, y_b, False)
+# e4 and e5: Metal3-5 along each row's pair and out past the block's end, where TopMetal1 joins
+# the two rows. Nothing of them runs in the channel, because their coupling to quad and to each
+# other there lowers the least VCE of Q4 and Q5 under drive.
+x_in = min(abs(x) for x in xs45) + E_PAD[0]   # the inner units' inner emitter edge
 x_out = max(xs45) + E_PAD[2]
-x_unit = min(abs(x) for x in xs45)          # the inner units
-x_in = x_unit + E_PAD[0]                    # their inner emitter edge
-x_link = (LINK[0] + LINK[1]) / 2
-stack(-x_out, t0, -LINK[0], t1, "M4", "M5")             # e4
-stack(-x_in - 2 * E_PAD[2], t0, -LINK[0], t1, "M3", "M5")
-stack(-LINK[1], y_b - 0.8, -LINK[0], t1, "M3", "M5")
-stack(x_in, b0 - STRAP, x_out, b1, "M3", "M5")
-top_vias(pair(-x_link), pair(y_b))
-top_vias(pair(x_unit + TV_PITCH, 4), pair(y_b))
-box("TM1", -x_link - 1.05, y_b - 1.05, x_unit + TV_PITCH + 1.89, y_b + 1.05)
-label("TM1", "e4", (x_unit - x_link) / 2, y_b)
-stack(LINK[0], t0, x_out, t1, "M4", "M5")               # e5
-stack(LINK[0], t0, x_in + 2 * E_PAD[2], t1, "M3", "M5")
-stack(LINK[0], E5_CROSS - 0.8, LINK[1], t1, "M4", "M5")
-stack(LINK[0], E5_CROSS + 1.4, LINK[1], t1, "M3", "M4")   # Metal3 clear of the base crossover
-stack(-x_out, b0 - STRAP, -x_in, b1, "M3", "M5")
-stack(-x_unit - 1.85, E5_CROSS - 0.8, -x_in, b1, "M4", "M5")
-stack(-x_unit - 1.85, E5_CROSS + 1.4, -x_in, b1, "M3", "M4")
-for x in (x_link, -x_unit):
-    stack(x - 1.57, E5_CROSS - 0.8, x + 1.57, E5_CROSS + 0.8, "M4", "M5")
-    top_vias(pair(x, 4), [E5_CROSS])
-box("TM1", -x_unit - 1.89, E5_CROSS - 0.82, x_link + 1.89, E5_CROSS + 0.82)
-label("TM1", "e5", (x_link - x_unit) / 2, E5_CROSS)
+x_tv = sum(JOIN) / 2
+for sign, net in ((-1, "e4"), (1, "e5")):
+    for y, flip in ((Y45 + ROW, True), (Y45 - ROW, False)):
+        _, e0, _, e1 = bar(E_PAD, 0, y, flip)
+        out, yc = (1 if flip else -1), snap((e0 + e1) / 2)
+        stack(sign * x_in, e0, sign * (x_tv + 0.8), e1, "M3", "M5")
+        stack(sign * x_out, yc - out * 0.75, sign * (x_tv + 0.8), yc + out * 1.6, "M3", "M5")
+        top_vias(pair(sign * x_tv), [yc + out * (0.42 + 0.84 * k) for k in (-1, 0, 1)])
+    box("TM1", sign * JOIN[0], Y45 - ROW - 1.95, sign * JOIN[1], Y45 + ROW + 1.95)
+    label("TM1", net, sign * x_tv, Y45)
 
 # BYPASS MIMS, GND AND SUBSTRATE TIES
 mim = kit_cell("cmim", w=MIM, l=MIM)
