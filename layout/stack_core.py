@@ -16,7 +16,7 @@ PITCH = 6.7          # npn13G2 Nx=1 outlines (pSD) abut in a row
 ROW = 3.78           # a row's centre from its block's centre: the two rows' outlines abut
 TRACK = (8.1, 9.6)   # base tracks from a block's centre: near and far
 Y12 = 0.0            # CE block centre
-Y3 = 13.2            # Q3
+Y3 = 13.05           # Q3, so that the Via1 lattice's lower row sits at the top of its collector bar
 Y45 = 26.9           # CB block centre
 CROSS = 1.6          # half width of a base-track crossover
 
@@ -276,10 +276,11 @@ top_vias(pair(0, n3), [Y3 - 1.85])
 box("TM1", -x3_end + 0.05, Y3 - 3.1, x3_end - 0.05, Y3 - 1.22)
 for x in feeds:
     box("TM1", x - 1.0, Y12, x + 1.0, Y3)
-# mid: the collector bar up to TopMetal1 above Q3
-box("M1", -x3_end, Y3 + 1.02, x3_end, Y3 + 1.9)      # Via1 on the bar, Metal2 on to the tower
-box("M2", -x3_end, Y3 + 1.05, x3_end, Y3 + 2.4)
-cuts(CUTS["M1"], -x3_end, Y3 + 1.02, x3_end, Y3 + 1.9)
+# mid: the collector bar up to TopMetal1 above Q3. Metal2 starts at the Via1 row on the bar,
+# because its lower edge faces the emitter bar's Metal2.
+box("M1", -x3_end, Y3 + 1.02, x3_end, Y3 + 2.0)
+box("M2", -x3_end, Y3 + 1.25, x3_end, Y3 + 2.4)
+cuts(CUTS["M1"], -x3_end, Y3 + 1.02, x3_end, Y3 + 2.0)
 stack(-x3_end, Y3 + 2.4, x3_end, Y3 + 3.5)
 top_vias(pair(0, n3), [Y3 + 3.05])
 box("TM1", -x3_end + 0.05, Y3 + 2.26, x3_end - 0.05, Y3 + 3.9)
