@@ -585,3 +585,67 @@ pair more VCE, which moves every harmonic row and the trim. Neither was made her
 
 - **SciPy.** The em bench's mesh solve needs SciPy, which a fresh machine's python3 did not
   have. It is in requirements.txt, and `pip install -r requirements.txt` brought it.
+
+### Joined e4 and e5, and Q3's cas_e tower
+
+The second and third attempts at driven_vce_least redrew the CB block and Q3. Each was checked
+with signoff's 81 GHz harmonics decks (typical and fast) with only the core's extracted netlist
+swapped, run outside CI (about 3 CPU-min a run).
+
+- **CB block in halves.** Q4 now takes the left half of both CB rows and Q5 the right half, so
+  Q5 is still Q4 mirrored about Q3's axis, and neither emitter net has to change rows. e4 and e5
+  run on Metal3-5 along each row's pair and out past the block's end, where a TopMetal1 join
+  2.4 um wide (12.8 to 15.2 um from the axis) ties the two rows and carries the port label.
+  Nothing of e4 or e5 runs in the channel or under the quad strap. The cross-coupled quad is
+  given up, so a linear gradient across the block now reaches Q4 and Q5 unequally and must be
+  trimmed out by vtune like any other mismatch.
+- **cas_e below Q3's base bar.** The emitter bar's Metal2 continues down past the base bar,
+  and cas_e's Metal2-5 tower (70 each of Via2-4), 17 TopVia1 and TopMetal1 stand below it.
+  Nothing of cas_e above Metal2 comes within 2.3 um of mid.
+- **mid's Metal2 at the top of the collector bar.** Q3 moved down by 0.15 um, so the lower row
+  of the cell's Via1 lattice sits at the top of Q3's collector bar, and mid's Metal2 starts
+  0.2 um further from the emitter bar (70 Via1 still, in two rows).
+
+The first cut of the joins read em_ratio 1.04 at fast (e5's Metal5 just before the TopVia1s,
+where each row's pair of units meets its join). The pad under each join's TopVia1s was made
+2.35 um tall, with six TopVia1, which gave 0.813.
+
+Extracted couplings (fF) and the least driven VCE at 81 GHz from the swapped decks:
+
+| Drawing | cas_e-mid | e4-e5 | e4-quad, e5-quad | mid to vb_cb, vtune, e5 | Q3 at typical | Q4, Q5 at fast | em_ratio at fast |
+|---|---|---|---|---|---|---|---|
+| former core | 1.23 | 0.66 | 0.74, 0.74 | 0.07, 0.08, 0.00 | 0.315 V | 0.443, 0.427 V | |
+| stepped Q3 straps (9e0c004) | 6.14 | 5.60 | 5.68, 5.13 | 1.79, 1.87, 1.18 | 0.293 V | 0.267, 0.275 V | 0.866 |
+| halves and cas_e tower (6f9ffdd) | 5.46 | 0.13 | 2.95, 2.95 | 0.26, 0.26, 0.14 | 0.286 V | 0.343, 0.340 V | 0.813 |
+| and Q3 moved down (71a1ffc) | 4.48 | 0.13 | 2.95, 2.95 | 0.25, 0.25, 0.14 | 0.289 V | 0.349, 0.346 V | 0.813 |
+
+The halves cleared the fast corner, but Q3 at typical fell. We found why on the same typical
+deck, with single couplings of the 6f9ffdd extraction changed (Q3's least VCE, from 0.286 V):
+
+| Change | Q3 at typical |
+|---|---|
+| cas_e-mid 5.46 to 1.2 fF | 0.303 V |
+| mid to vb_cb, vtune and e5 back to 1.79, 1.87 and 1.18 fF | 0.296 V |
+| mid to vb_cb and vtune alone | 0.291 V |
+| e5-mid alone | 0.288 V |
+| gnd-mid 3.52 to 7.1 fF | 0.292 V |
+| cas_e-vb_cas 1.34 fF and gnd-mid 2.43 fF | 0.285 V |
+| cas_e-gnd 15.2 to 7.4 fF | 0.286 V |
+
+Mid's capacitance to ground (vb_cb and vtune are held by their bypass MIMs) raises Q3's least
+VCE by about 1.7 mV a femtofarad. The stepped drawing had about 4.8 fF of it, mostly from the
+CB block's far base tracks, which sat over mid's tower and are not drawn in halves. The
+cas_e-mid coupling lowers it by about 4 mV a femtofarad. Even at the former core's 1.2 fF the
+halves would reach only 0.303 V, so the rest of the loss is in the other couplings of the
+strapped core.
+
+Extraction alone showed where the remaining cas_e-mid coupling sits. With mid's Metal2 band
+left out of the 71a1ffc drawing (mid then splits), the collector bar with its Metal1 pad and
+Via1 read 2.60 fF to cas_e and the tower with its TopMetal1 1.78 fF. Moving the band's lower
+edge by 0.05 um saved 0.38 fF, but moving the tower 0.5 um further up saved only 0.17 fF.
+
+The row stays missed at typical, 0.289 V on Q3 at 81 GHz by the swapped deck, with the three
+recorded attempts used. What is left to try: a mid-to-ground capacitance made on purpose (about
+6 fF would be needed by the slope above, and it moves every harmonic row), or a Q3 whose
+collector leaves on the side away from its emitter bar (a different device layout, which the
+kit's npn13G2 cell does not offer).
