@@ -633,8 +633,9 @@ deck, with single couplings of the 6f9ffdd extraction changed (Q3's least VCE, f
 | cas_e-gnd 15.2 to 7.4 fF | 0.286 V |
 
 Mid's capacitance to ground (vb_cb and vtune are held by their bypass MIMs) raises Q3's least
-VCE by about 1.7 mV a femtofarad. The stepped drawing had about 4.8 fF of it, mostly from the
-CB block's far base tracks, which sat over mid's tower and are not drawn in halves. The
+VCE by about 1.7 mV a femtofarad. The stepped drawing had about 4.8 fF of it. By the geometry
+it came from the CB block's far base tracks, which ran 0.2 um above mid's TopMetal1 and are not
+drawn in halves (not checked by extraction). The
 cas_e-mid coupling lowers it by about 4 mV a femtofarad. Even at the former core's 1.2 fF the
 halves would reach only 0.303 V, so the rest of the loss is in the other couplings of the
 strapped core.
@@ -645,7 +646,5 @@ Via1 read 2.60 fF to cas_e and the tower with its TopMetal1 1.78 fF. Moving the 
 edge by 0.05 um saved 0.38 fF, but moving the tower 0.5 um further up saved only 0.17 fF.
 
 The row stays missed at typical, 0.289 V on Q3 at 81 GHz by the swapped deck, with the three
-recorded attempts used. What is left to try: a mid-to-ground capacitance made on purpose (about
-6 fF would be needed by the slope above, and it moves every harmonic row), or a Q3 whose
-collector leaves on the side away from its emitter bar (a different device layout, which the
-kit's npn13G2 cell does not offer).
+recorded attempts used. What is left to try is a mid-to-ground capacitance made on purpose
+(about 6 fF by the slope above), which moves every harmonic row and the trim.
