@@ -634,7 +634,7 @@ deck, with single couplings of the 6f9ffdd extraction changed (Q3's least VCE, f
 
 Mid's capacitance to ground (vb_cb and vtune are held by their bypass MIMs) raises Q3's least
 VCE by about 1.7 mV a femtofarad. The stepped drawing had about 4.8 fF of it. By the geometry
-it came from the CB block's far base tracks, which ran 0.2 um above mid's TopMetal1 and are not
+it came from the CB block's far base tracks on Metal2, which reached under the edge of mid's TopMetal1 and are not
 drawn in halves (not checked by extraction). The
 cas_e-mid coupling lowers it by about 4 mV a femtofarad. Even at the former core's 1.2 fF the
 halves would reach only 0.303 V, so the rest of the loss is in the other couplings of the
