@@ -634,8 +634,8 @@ deck, with single couplings of the 6f9ffdd extraction changed (Q3's least VCE, f
 
 Mid's capacitance to ground (vb_cb and vtune are held by their bypass MIMs) raises Q3's least
 VCE by about 1.7 mV a femtofarad. The stepped drawing had about 4.8 fF of it. By the geometry
-it came from the CB block's far base tracks on Metal2, which reached under the edge of mid's TopMetal1 and are not
-drawn in halves (not checked by extraction). The
+it came from the CB block's far base tracks on Metal2, which reached under the edge of mid's
+TopMetal1 and are not drawn in halves (not checked by extraction). The
 cas_e-mid coupling lowers it by about 4 mV a femtofarad. Even at the former core's 1.2 fF the
 halves would reach only 0.303 V, so the rest of the loss is in the other couplings of the
 strapped core.
@@ -648,3 +648,25 @@ edge by 0.05 um saved 0.38 fF, but moving the tower 0.5 um further up saved only
 The row stays missed at typical, 0.289 V on Q3 at 81 GHz by the swapped deck, with the three
 recorded attempts used. What is left to try is a mid-to-ground capacitance made on purpose
 (about 6 fF by the slope above), which moves every harmonic row and the trim.
+
+### Checks on the joined drawing
+
+On commit b933594 (layout as 71a1ffc):
+
+| Check | Result | CPU time |
+|---|---|---|
+| `signoff run signoff/stack_core.toml` | DRC clean, LVS matched (20 devices, 10 ports), core_base_strap caught, core_pout 4.85, 1.26, -2.33 and 4.42 dBm at typical, slow, slow_hot and fast | 8.4 min (2.4 min wall) |
+| `signoff sim signoff/korwa.toml em --corner fast` | em_ratio 0.813, worst e5's Metal5 at (10.88, 22.42) um | 86 s |
+| the same on a copy with em_narrow_quad applied | em_ratio 8.98 on quad's Metal2 | 84 s |
+| `python3 -m pytest -q tests` | 53 passed | 3 s |
+
+Harmonics on the joined drawing (`signoff sim signoff/korwa.toml harmonics --corner CORNER`):
+
+| Corner | 4f0 at 76, 78.5, 81 GHz | Worst rejection | Worst under mismatch | DC power | Least driven VCE (Q3 to Q7) | CPU time |
+|---|---|---|---|---|---|---|
+| typical | 3.74, 4.85, 5.61 dBm | 40.3 dBc (2f0, 81 GHz) | 31.7 dBc | 55.8 mW | 0.289 V (Q3, 81 GHz), missed | 31 min |
+| fast | 3.24, 4.42, 5.54 dBm | 31.5 dBc (76 GHz) | 30.9 dBc | 56.6 mW | 0.346 V (Q5, 81 GHz) | 28 min |
+
+Every other row of the bench holds at both corners. The halves cost 0.4 to 0.5 dB of 4f0 at
+76 GHz. The slow and slow_hot corners of the harmonics bench and em at slow_hot were not run
+on this drawing.
