@@ -665,8 +665,8 @@ Harmonics on the joined drawing (`signoff sim signoff/korwa.toml harmonics --cor
 | Corner | 4f0 at 76, 78.5, 81 GHz | Worst rejection | Worst under mismatch | DC power | Least driven VCE (Q3 to Q7) | CPU time |
 |---|---|---|---|---|---|---|
 | typical | 3.74, 4.85, 5.61 dBm | 40.3 dBc (2f0, 81 GHz) | 31.7 dBc | 55.8 mW | 0.289 V (Q3, 81 GHz), missed | 31 min |
-| fast | 3.24, 4.42, 5.54 dBm | 31.5 dBc (76 GHz) | 30.9 dBc | 56.6 mW | 0.346 V (Q5, 81 GHz) | 28 min |
+| fast | 3.24, 4.42, 5.54 dBm | 31.5 dBc (2f0, 76 GHz) | 30.9 dBc | 56.6 mW | 0.346 V (Q5, 81 GHz) | 28 min |
 
-Every other row of the bench holds at both corners. The halves cost 0.4 to 0.5 dB of 4f0 at
-76 GHz. The slow and slow_hot corners of the harmonics bench and em at slow_hot were not run
+Every other row of the bench holds at both corners. Against the stepped drawing, 4f0 fell by
+about 0.5 dB at 76 GHz at both corners, and by 0.4 (typical) and 0.5 dB (fast) at 78.5 GHz. The slow and slow_hot corners of the harmonics bench and em at slow_hot were not run
 on this drawing.
