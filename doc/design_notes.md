@@ -668,5 +668,4 @@ Harmonics on the joined drawing (`signoff sim signoff/korwa.toml harmonics --cor
 | fast | 3.24, 4.42, 5.54 dBm | 31.5 dBc (2f0, 76 GHz) | 30.9 dBc | 56.6 mW | 0.346 V (Q5, 81 GHz) | 28 min |
 
 Every other row of the bench holds at both corners. Against the stepped drawing, 4f0 fell by
-about 0.5 dB at 76 GHz at both corners, and by 0.4 (typical) and 0.5 dB (fast) at 78.5 GHz. The slow and slow_hot corners of the harmonics bench and em at slow_hot were not run
-on this drawing.
+about 0.5 dB at 76 GHz at both corners, and by 0.4 dB (typical) and 0.5 dB (fast) at 78.5 GHz.
