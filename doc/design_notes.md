@@ -610,8 +610,8 @@ The first cut of the joins read em_ratio 1.04 at fast (e5's Metal5 just before t
 where each row's pair of units meets its join). The pad under each join's TopVia1s was made
 2.35 um tall, with six TopVia1, which gave 0.813. The strap table above still gives the stepped
 drawing's e4, e5 and cas_e straps at Q3. In the joined drawing e4 and e5 read 0.81 at fast, on
-Metal5 where the lower row's outer unit meets the join's pad, and cas_e and mid keep their
-70 Via1 or Via2 to Via4 and 17 TopVia1.
+Metal5 where the lower row's outer unit meets the join's pad. cas_e at Q3 has 70 each of Via2
+to Via4 and 17 TopVia1, and mid 70 each of Via1 to Via4 and 17 TopVia1.
 
 Extracted couplings (fF) and the least driven VCE at 81 GHz from the swapped decks:
 
