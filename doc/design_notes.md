@@ -661,6 +661,7 @@ On commit b933594 (layout as 71a1ffc):
 | `signoff run signoff/stack_core.toml` | DRC clean, LVS matched (20 devices, 10 ports), core_base_strap caught, core_pout 4.85, 1.26, -2.33 and 4.42 dBm at typical, slow, slow_hot and fast | 8.4 min (2.4 min wall) |
 | `signoff sim signoff/korwa.toml em --corner fast` | em_ratio 0.813, worst e5's Metal5 at (10.88, 22.42) um | 86 s |
 | the same on a copy with em_narrow_quad applied | em_ratio 8.98 on quad's Metal2 | 84 s |
+| `signoff sim signoff/korwa.toml em --corner slow_hot` | em_ratio 0.534, at the same place | 70 s |
 | `python3 -m pytest -q tests` | 53 passed | 3 s |
 
 Harmonics on the joined drawing (`signoff sim signoff/korwa.toml harmonics --corner CORNER`):
@@ -669,6 +670,8 @@ Harmonics on the joined drawing (`signoff sim signoff/korwa.toml harmonics --cor
 |---|---|---|---|---|---|---|
 | typical | 3.74, 4.85, 5.61 dBm | 40.3 dBc (2f0, 81 GHz) | 31.7 dBc | 55.8 mW | 0.289 V (Q3, 81 GHz), missed | 31 min |
 | fast | 3.24, 4.42, 5.54 dBm | 31.5 dBc (2f0, 76 GHz) | 30.9 dBc | 56.6 mW | 0.346 V (Q5, 81 GHz) | 28 min |
+| slow_hot | -2.81, -2.33, -2.54 dBm | 38.1 dBc (2f0, 76 GHz) | 31.1 dBc | 33.1 mW | 0.550 V | 21 min |
+| slow | 0.69, 1.26, 1.56 dBm | 26.7 dBc (2f0, 81 GHz) | 25.1 dBc | 43.8 mW | 0.404 V | 26 min |
 
-Every other row of the bench holds at both corners. Against the stepped drawing, 4f0 fell by
+Every other row of the bench holds at the four corners. Against the stepped drawing, 4f0 fell by
 about 0.5 dB at 76 GHz at both corners, and by 0.4 dB (typical) and 0.5 dB (fast) at 78.5 GHz.
