@@ -36,19 +36,22 @@ def via_array(columns, rows):
     return cuts
 
 
-def test_via_array_shares_the_current():
-    # 0.9 mA from a Metal1 pad up nine Via1 into a Metal2 strap: 0.1 mA a via against 0.2 mA
+def pad_up_vias(cuts):
+    # 0.9 mA from a Metal1 pad up through the cuts into a Metal2 strap
     net = Net("pad", {"Metal1": um(0.5, 0.5, 2.5, 2.5), "Metal2": um(0.5, 0.5, 12, 2.5)},
-              {"Via1": via_array(3, 3)}, [("Metal2", 11.5, 1.5)])
-    result = solve_net(net, [("unit.C", "Metal1", um(0.5, 0.5, 2.5, 2.5), 0.9)], sheet=SHEET, cut=CUT)
+              {"Via1": cuts}, [("Metal2", 11.5, 1.5)])
+    return solve_net(net, [("unit.C", "Metal1", um(0.5, 0.5, 2.5, 2.5), 0.9)], sheet=SHEET, cut=CUT)
+
+
+def test_via_array_shares_the_current():
+    # nine Via1: 0.1 mA a via against 0.2 mA
+    result = pad_up_vias(via_array(3, 3))
     assert result.via_counts["Via1"] == 9
     assert result.worst["Via1"][0] == pytest.approx(0.5, rel=0.2)
 
 
 def test_single_via_fails():
-    net = Net("pad", {"Metal1": um(0.5, 0.5, 2.5, 2.5), "Metal2": um(0.5, 0.5, 12, 2.5)},
-              {"Via1": via_array(1, 1)}, [("Metal2", 11.5, 1.5)])
-    result = solve_net(net, [("unit.C", "Metal1", um(0.5, 0.5, 2.5, 2.5), 0.9)], sheet=SHEET, cut=CUT)
+    result = pad_up_vias(via_array(1, 1))
     assert result.via_counts["Via1"] == 1
     assert result.worst["Via1"][0] == pytest.approx(4.5, rel=0.01)
 
