@@ -373,3 +373,43 @@ the plan. The reviewer worked cases in Icarus, OpenVAF, ngspice and the stock fl
        cells beside the macro.
      - ``powerdown_current`` and ``powerdown_current_margin`` at fast; ``powerdown_entry`` and
        ``reverse_vbe`` at every corner.
+   * - R40
+     - At fast (3.0 V, 125 C) the stack carries 7.47 mA DC. The core's DC paths were single
+       narrow tracks (the quad ladder on Metal1 0.4 um, the e4 and e5 chains on Metal3 0.4 um
+       with single vias, cas_e and mid on narrow Metal1 and Metal4), which a mesh of the drawn
+       shapes with the fast currents put at 18.7 (quad), 12.9 (cas_e), 9.1 and 9.6 (e4, e5) and
+       4.9 (gnd) times half the kit's limits, with the emitter potentials of parallel units
+       spread by 44 to 61 mV. Capacitance-only extraction hid both.
+     - serious
+     - Every DC path of the core is drawn on Metal2 to Metal5 stacks and TopMetal1 straps with
+       via arrays, sized for the fast current at 125 C against half the kit's limits, with equal
+       branches to the units. The worst ratio is 0.813 at fast (e5's Metal5 at its join) and
+       the emitter spread at most 1.4 mV. The wider metal couples Q3's collector to its emitter,
+       and the least driven VCE of Q3 reads 0.289 V at typical and 81 GHz against the project's
+       0.3 V, on the pending list after three layouts.
+     - ``em_ratio`` (bench ``em``: widths and via counts read from the GDS, currents from a
+       driven run, fast and slow_hot) with the planted fault ``em_narrow_quad``; DRC, LVS and
+       ``core_pout`` in the drawn core's configuration; ``pout``, ``rejection`` and
+       ``rejection_mismatch`` on the strapped core.
+   * - R41
+     - With VCC up and vddd absent the level-shifter latches are undefined. At fast the macro
+       drew 17.1 mA with Q7 at 1.75 V VCE.
+     - serious
+     - Open. A VCC-domain sense of vddd that forces power-down was simulated, and with it no
+       biased operating point of the whole macro solved (design notes, Supply order, a late
+       reference and a stopped clock).
+     - Pending row ``R41``.
+   * - R42
+     - iref 30 ns late leaves the filter nodes 0.4 to 0.5 V off for microseconds while ready
+       rises 20 ns after enable.
+     - serious
+     - Open. An iref-present flag that holds the sequencer's release was simulated on the bias
+       blocks and in the sequencer's benches, and waits for the operating point of R41.
+     - Pending row ``R42``.
+   * - R43
+     - fast_charge ends only on a count of clock edges, so with the clock stopped the copies stay
+       on, about 6 mA more at fast.
+     - moderate
+     - Open. An analog timer that ends fast charge 16 to 22 ns after the flag was simulated on
+       the bias blocks, and waits for the operating point of R41.
+     - Pending row ``R43``.

@@ -675,3 +675,45 @@ Harmonics on the joined drawing (`signoff sim signoff/korwa.toml harmonics --cor
 
 Every other row of the bench holds at the four corners. Against the stepped drawing, 4f0 fell by
 about 0.5 dB at 76 GHz at both corners, and by 0.4 dB (typical) and 0.5 dB (fast) at 78.5 GHz.
+
+## Supply order, a late reference and a stopped clock
+
+These three guards were designed and simulated on the bias blocks, but they are not in the
+macro yet, because with them no biased operating point of the whole macro solved. The work
+stands in the project's history as the merge of the supply-order and reference branches and
+its revert (see `git log`), and the rows R41 to R43 of the pending list say what is open.
+
+- **Supply order.** A VCC-domain sense of vddd in pd_switch gated the level shifters' buffers
+  and lifted pd_n, so VCC without vddd held power-down. The sense was a ratioed copy of one
+  latch side that held itself through its own output. With it the supply-order bench read
+  0.29, 0.50 and 1.03 uA from every supply at slow, slow_hot and fast while vddd was absent
+  (limit 5 uA). The dc bench then failed its operating point at slow_hot, and with fast charge
+  held on at typical. The sense sits near its own fold at 1.08 V of vddd by design, and the
+  solver's gmin path crosses it. Simulator options, node sets and supply ramps did not help.
+- **Late reference.** A 50 uA sense unit with an NMOS cascode on the mirror rail raised a flag,
+  `iref_ok`, 1.7 to 2.0 ns after iref at every corner (bias blocks alone), through a thick-oxide
+  inverter on vddd to the sequencer. The sequencer's RTL held its count until the flag was
+  seen, with the timing unchanged for a flag within one clock period of enable. Its
+  self-checking bench (flag on time, 15, 30 and 100 ns late, next to a clock edge and never),
+  the reset test and the OpenROAD flow passed (setup slack 0.927 ns, hold 0.123 ns). With the
+  reference 15 to 100 ns late, ready followed iref by 20.1 ns and fast charge ended 10.1 ns
+  after it at every corner, as with iref on time. The filter error at ready was the same as
+  with iref on time, 3.1 to 4.9 mV at typical, slow_hot and fast, so the late-reference row
+  (ready no earlier than every megohm filter within 3 mV) missed where filter_charge_error
+  misses, and met at slow.
+- **Stopped clock.** A timer (a 9.5 by 9.5 um MIM discharged by a sink unit once fast charge
+  is asked for with the flag up, then a Schmitt stage) ended fast charge 17.9 to 21.8 ns after
+  enable with the clock held low or high, and the VCC current then matched the always-on run
+  within 3.7 uA at every corner, with ready low throughout.
+- **Second operating point.** With the vddd sense replaced by its released state, the dc
+  bench's operating points solved at typical and fast with the reference sense and timer in
+  place, but not at slow_hot.
+- **Vtune DAC sinks.** The supply-order bench judges the DC VCE of every npn in the macro, and
+  it found that the Vtune DAC's binary sinks hold vtune across collector and emitter in every
+  biased state: 2.24 V at slow, 2.22 V at slow_hot and 2.58 V at fast, above the 1.5 V rule.
+  The dc bench's VCE row covers the seven levels of the stack and the buffer only. Each sink's
+  base sits on the mirror rail, a low impedance, which keeps it off the open-base BVCEO of
+  1.4 V, but the rule is not met. The sinks need a cascode or a lower collector node. This is
+  on the pending list.
+- **CPU time.** Per corner, from /usr/bin/time around `signoff sim` on a machine shared with two
+  other jobs: late reference 215 to 230 s, stopped clock 168 to 192 s, supply order 34 to 53 s.
