@@ -151,7 +151,7 @@ route, and `make layout-png` and `make wakeup-png` redraw the datasheet's plots.
 
 - `circuits/`: one SPICE subcircuit a block, with the reasons for the sizes beside the devices.
 - `benches/`: ngspice decks of the benches, the command benches (wake-up, power-down, trim,
-  model, phase noise, flow, sequencer) and the sequencer's Icarus testbenches in
+  model, phase noise, current density in the drawn core, flow, sequencer) and the sequencer's Icarus testbenches in
   `benches/sequencer/`. The power-down bench runs the sequencer on the kit's cells first
   (`powerdown_sequencer.sp`), then the macro with the drive on, fed with the sequencer's
   outputs (`powerdown.sp`), and adds their supply currents.
@@ -163,7 +163,7 @@ route, and `make layout-png` and `make wakeup-png` redraw the datasheet's plots.
 - `signoff/`: the sign-off configuration, the locked limits and the pending list.
 - `layout/`: the klayout.db script that draws the stacked doubler core, and its plot script.
 - `tools/`: the sequencer's synthesis (`synth_sequencer.py`) and the netlist writer for its
-  cells, the ngspice set-up and run shared by the command benches, the Vtune trim search, the
+  cells, the resistive mesh of the drawn core's nets for the `em` bench (`em_mesh.py`), the ngspice set-up and run shared by the command benches, the Vtune trim search, the
   model sweeps, the wake-up plot and the one-run `make sim` job.
 - `doc/`: the datasheet, the design review table, the design notes, the trim table and the model
   sweeps.

@@ -169,15 +169,40 @@ The stacked doubler core (Q1 to Q5 with their base bypass MIMs) is drawn by
 e4, e5 and quad routes. It passes the kit's DRC with no errors and matches its schematic in LVS,
 and every transistor row of the macro runs on its capacitance-only extraction.
 
+Every DC path of the core (quad, e4, e5, cas_e, mid and the emitters' ground) runs on Metal2 to
+Metal5 stacks and TopMetal1 straps with via arrays, sized for the fast corner's 7.5 mA at 125 C
+against half of the kit's current-density limits for 11 years at 105 C. The `em` bench reads
+the drawn widths and via counts from the GDS and the branch currents from a driven run. Q4 takes
+the left half of both CB rows and Q5 the right half, with e4 and e5 joined beyond the block's
+ends, so neither emitter net runs under the quad strap.
+
+| Item | Limit | Figure | Where |
+|---|---|---|---|
+| worst current over half the kit's limit | at most 1 | 0.81 | fast, e5's Metal5 at its join |
+| the same | at most 1 | 0.53 | slow_hot |
+| emitter potential spread among parallel units | | 1.4 mV | fast, e4 |
+
 ![Drawn stacked doubler core](stack_core.png)
 
 ## Open items
 
-The first two stand in `signoff/pending` with their three recorded attempts and are printed by
-every signoff run; the stretch row gates nothing.
+The first three stand in `signoff/pending` with their three recorded attempts, and the fourth as
+an open finding; every signoff run prints them. The stretch row gates nothing.
 
 | Item | Limit | Best figure | Note |
 |---|---|---|---|
 | filter charge error, 20 ns after enable | at most 3 mV (project row) | 5.2 mV at slow_hot | three designs recorded in the design notes; the woken 4f0 meets its own rows (0.03 dB, 0.9 deg) |
 | bias headroom at the crossing of slow transistors, bcs passives, -40 C | at least 0.3 V (project row) | 0.285 V (0.294 V with the best of three simulated changes) | run outside CI; the four corners meet it |
+| least VCE of Q3 to Q7 under drive | at least 0.3 V (project row) | 0.289 V, Q3 at typical and 81 GHz | the straps couple Q3's collector to its emitter; three layouts recorded in the design notes |
+| DC VCE of the Vtune DAC's sinks | at most 1.5 V (design rule) | 2.58 V at fast | vtune across each sink in every biased state; not yet designed out |
 | added phase noise (stretch) | below -150 dBc/Hz | -146.1 dBc/Hz | gates nothing |
+
+Three conditions of the transceiver are not yet guarded inside the macro, and the system must
+avoid them for now:
+
+- vddd must be present whenever VCC is. With VCC up and vddd absent the level shifters are
+  undefined, and the macro can wake by itself with Q7 above its DC VCE rule.
+- iref must return with enable. A late reference leaves the filter nodes wrong for
+  microseconds while ready rises on its count.
+- The clock must run while enable is high. Fast charge ends only on the count, so with the
+  clock stopped the fast-charge copies stay on, about 6 mA more at fast.
