@@ -679,9 +679,10 @@ about 0.5 dB at 76 GHz at both corners, and by 0.4 dB (typical) and 0.5 dB (fast
 ## Supply order, a late reference and a stopped clock
 
 These three guards were designed and simulated on the bias blocks, but they are not in the
-macro yet, because with them no biased operating point of the whole macro solved. The work
-stands in the project's history as the merge of the supply-order and reference branches and
-its revert (see `git log`), and the rows R41 to R43 of the pending list say what is open.
+macro yet, because with them the whole macro's biased operating point did not solve at every
+corner. The work stands in the project's history as the branches `iref` (circuits and analog
+benches) and `seq` (the sequencer's logic), joined to main by a merge that takes none of their
+changes, and the rows R41 to R43 of the pending list say what is open.
 
 - **Supply order.** A VCC-domain sense of vddd in pd_switch gated the level shifters' buffers
   and lifted pd_n, so VCC without vddd held power-down. The sense was a ratioed copy of one
@@ -705,15 +706,34 @@ its revert (see `git log`), and the rows R41 to R43 of the pending list say what
   is asked for with the flag up, then a Schmitt stage) ended fast charge 17.9 to 21.8 ns after
   enable with the clock held low or high, and the VCC current then matched the always-on run
   within 3.7 uA at every corner, with ready low throughout.
-- **Second operating point.** With the vddd sense replaced by its released state, the dc
-  bench's operating points solved at typical and fast with the reference sense and timer in
-  place, but not at slow_hot.
+- **Bistable sense.** Swept alone (VCC fixed, vddd up and down), the latch copy let go at 0.96,
+  0.98, 0.965 and 0.925 V of vddd (typical, slow, slow_hot, fast) and came back only at 0.525,
+  0.64, 0.47 and 0.36 V, so it had two states over most of the range and sat 0.1 V from its
+  fold at slow. One level-shifter latch is written from 0.79, 0.88, 0.76 and 0.63 V. A plain
+  ratioed inverter with no feedback (a 0.3/6 um input against a 0.3/25 um leak, 8 by 8 um from
+  its output to VCC) lets go at 0.93, 0.97, 0.85 and 0.87 V with no hysteresis, between the
+  latches' write level and 1.08 V at every corner, for 0.27 uA from VCC at fast. A weak pull-up
+  after it (0.3/2 um) lost to the large shunts at the start of gmin stepping; at 1 um the
+  supply-order change alone gave main's dc figures at slow_hot.
+- **Beta helper.** With the non-latching sense and the reference sense (its cascode removed,
+  since it saturated the sense unit) the dc bench passed at typical and slow, and failed at
+  slow_hot and fast on a NaN from the self-heating of the mirror's beta helper xq_help. Its
+  collector sits on VCC, at 2.3 V of VCE at fast. An ideal 4 kohm in its collector let the dc
+  bench pass at both (fast: headroom 0.308 V, idle 10.21 mA); an rppd of 1 kohm, or of 4 kohm
+  with a 40 by 40 um MIM to keep the rail's rise, did not. With the earlier sense the dc bench
+  met its rows at every corner (fast: headroom 0.31557 V, VCE 1.3031 V, idle 10.486 mA), and
+  the wake-up bench at typical met every row but filter_charge_error (3.52 mV against main's
+  3.34 mV), with settling at 10.29 ns against 8.97 ns and ready margins 9.81 and 12.16 ns. The
+  power-down bench at fast read 3.81 uA against the project's 4 uA, of which the flag's
+  inverters, the sense and the sequencer's added flop take about 0.7 uA over main's 3.08 uA.
+  Those runs are `signoff sim` runs of the branch, and none of them is part of CI.
 - **Vtune DAC sinks.** The supply-order bench judges the DC VCE of every npn in the macro, and
   it found that the Vtune DAC's binary sinks hold vtune across collector and emitter in every
   biased state: 2.24 V at slow, 2.22 V at slow_hot and 2.58 V at fast, above the 1.5 V rule.
   The dc bench's VCE row covers the seven levels of the stack and the buffer only. Each sink's
   base sits on the mirror rail, a low impedance, which keeps it off the open-base BVCEO of
-  1.4 V, but the rule is not met. The sinks need a cascode or a lower collector node. This is
-  on the pending list.
+  1.4 V, but the rule is not met. The sinks need a cascode or a lower collector node. The beta
+  helper above is a second such npn. The bias generator's npns have not been surveyed for it as
+  a whole. This is on the pending list.
 - **CPU time.** Per corner, from /usr/bin/time around `signoff sim` on a machine shared with two
   other jobs: late reference 215 to 230 s, stopped clock 168 to 192 s, supply order 34 to 53 s.
