@@ -1,5 +1,5 @@
 * Korwa bias generator: mirrored, filtered and followed bias for every base.
-.subckt bias_gen vcc gnd iref pd_n en_v pd_v fc_v nfc_v vb_ce vb_cas vb_cb vb_buf vb_bcas gf_cb nbias pu_n
+.subckt bias_gen vcc gnd iref pd_n en_v pd_v nfc_v vb_ce vb_cas vb_cb vb_buf vb_bcas gf_cb nbias pu_n ok_v
 
 * MIRROR RAIL
 * Every npn sink is an Nx=1 unit at 25 uA over 4 kohm, or a scaled copy of it. The degeneration
@@ -25,16 +25,75 @@ xm_rail_fc nbias fc_d nb_fc gnd sg13_hv_nmos w=80u l=0.45u ng=16 as=18p ad=17p p
 xm_rail_fc_off nb_fc nfc_d gnd gnd sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 Cw_nb_fc nb_fc gnd 20f
 
+* REFERENCE SENSE
+* A sink unit on the rail against a resistor from vcc: s_ok falls through the first inverter's
+* threshold once the unit carries about half its 25 uA, near half the nominal reference. The
+* cascode, biased from the iref pin, keeps the unit's collector capacitance off s_ok and its
+* VCE low; at full current the unit saturates, which is harmless here, since its extra base
+* current comes from the helper's emitter and not from iref.
+xq_ok s_ok nbias e_ok gnd npn13G2 Nx=2
+xr_ok e_ok gnd gnd rppd w=2u l=15.3u b=0
+xr_ok_load vcc s_ok gnd rppd w=0.5u l=86u b=0
+xm_ok_a_p ok_a s_ok vcc vcc sg13_hv_pmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xm_ok_a_n ok_a s_ok gnd gnd sg13_hv_nmos w=0.5u l=0.9u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xm_nok_p nok_v ok_a vcc vcc sg13_hv_pmos w=8u l=0.45u ng=2 as=2.7p ad=1.5p ps=17u pd=9u
+xm_nok_n nok_v ok_a gnd gnd sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* ok_v charges the timer and the pull-up window through their resistors
+xm_ok_p ok_v nok_v vcc vcc sg13_hv_pmos w=16u l=0.45u ng=4 as=4.2p ad=3p ps=26u pd=17u
+xm_ok_n ok_v nok_v gnd gnd sg13_hv_nmos w=8u l=0.45u ng=2 as=2.7p ad=1.5p ps=17u pd=9u
+Cw_s_ok s_ok gnd 2f
+Cw_ok_a ok_a gnd 3f
+Cw_nok_v nok_v gnd 20f
+Cw_ok_v ok_v gnd 20f
+
+* FAST-CHARGE TIMER
+* Once the flag is up, a sink unit discharges tm_c from vcc, so the time follows iref and one
+* capacitor rather than a resistor's corner. It ends fast charge should the clock stop; the
+* count ends it first whenever the clock runs. tm_c is held at vcc while ok_v is low, in
+* power-down too, and the discharged unit then carries no collector current.
+xm_tm_pre tm_c ok_v vcc vcc sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xm_tm_sw tm_c ok_v tm_s gnd sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xq_tm tm_s nbias e_tm gnd npn13G2 Nx=1
+xr_tm e_tm gnd gnd rppd w=1u l=15.3u b=0
+xc_tm tm_c gnd cap_cmim w=12u l=12u
+* Schmitt stage, so the slow ramp gives one clean edge
+xm_tm_p1 tm_pa tm_c vcc vcc sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xm_tm_p2 tm_x tm_c tm_pa vcc sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xm_tm_p3 tm_pa tm_x gnd vcc sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xm_tm_n1 tm_na tm_c gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xm_tm_n2 tm_x tm_c tm_na gnd sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xm_tm_n3 tm_na tm_x vcc gnd sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xm_tm_n_p tm_n tm_x vcc vcc sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xm_tm_n_n tm_n tm_x gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xm_tm_f_p tm_f tm_n vcc vcc sg13_hv_pmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xm_tm_f_n tm_f tm_n gnd gnd sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+Cw_tm_x tm_x gnd 3f
+Cw_tm_n tm_n gnd 5f
+Cw_tm_f tm_f gnd 10f
+
+* FAST-CHARGE GATE
+* fc_q follows fc_v only while the reference is there and the timer has not run out
+xm_fq_p1 fq_a nfc_v vcc vcc sg13_hv_pmos w=24u l=0.45u ng=6 as=5.6p ad=5p ps=36u pd=30u
+xm_fq_p2 fq_b nok_v fq_a vcc sg13_hv_pmos w=24u l=0.45u ng=6 as=5.6p ad=5p ps=36u pd=30u
+xm_fq_p3 fc_q tm_f fq_b vcc sg13_hv_pmos w=24u l=0.45u ng=6 as=5.6p ad=5p ps=36u pd=30u
+xm_fq_n1 fc_q nfc_v gnd gnd sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xm_fq_n2 fc_q nok_v gnd gnd sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xm_fq_n3 fc_q tm_f gnd gnd sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xm_nfq_p nfc_q fc_q vcc vcc sg13_hv_pmos w=8u l=0.45u ng=2 as=2.7p ad=1.5p ps=17u pd=9u
+xm_nfq_n nfc_q fc_q gnd gnd sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+Cw_fc_q fc_q gnd 30f
+Cw_nfc_q nfc_q gnd 30f
+
 * SWITCH RELEASE
-* The filter switches open on a sharp edge a nanosecond after fc_v falls, clear of the supply
+* The filter switches open on a sharp edge a nanosecond after fc_q falls, clear of the supply
 * step that the level shifter's buffers make, and a dummy on each filter node takes back their
 * channel charge. The dummies' widths were set by simulation over the corners. The copies and their rails switch off on a second sharp edge
 * 2 ns later: on a ramp their supply switches weakened while the filter switches were still
 * closing, and the filters followed the copies down. Both delays act on the closing edge
 * alone, since the PMOS beside each resistor turns everything on at once.
-xr_dly_e fc_v fc_c1 gnd rppd w=1u l=8u b=0
+xr_dly_e fc_q fc_c1 gnd rppd w=1u l=8u b=0
 xc_dly_e fc_c1 gnd cap_cmim w=20u l=20u
-xm_dly_e fc_c1 nfc_v vcc vcc sg13_hv_pmos w=16u l=0.45u ng=4 as=4.2p ad=3p ps=26u pd=17u
+xm_dly_e fc_c1 nfc_q vcc vcc sg13_hv_pmos w=16u l=0.45u ng=4 as=4.2p ad=3p ps=26u pd=17u
 xm_nfc_e_p nfc_e fc_c1 vcc vcc sg13_hv_pmos w=8u l=0.45u ng=2 as=2.7p ad=1.5p ps=17u pd=9u
 xm_nfc_e_n nfc_e fc_c1 gnd gnd sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xm_fc_e_p fc_e nfc_e vcc vcc sg13_hv_pmos w=16u l=0.45u ng=4 as=4.2p ad=3p ps=26u pd=17u
@@ -56,15 +115,15 @@ Cw_fc_d fc_d gnd 30f
 * from its pull-up's overshoot while the copy still holds its gate; released together with
 * the switches, the falling outputs dragged the megohm filter nodes down through the
 * followers' gate capacitance.
-xr_late en_v late_r gnd rppd w=1u l=70u b=0
+xr_late ok_v late_r gnd rppd w=1u l=70u b=0
 xc_late late_r gnd cap_cmim w=14u l=14u
 xm_late_rst late_r pd_v gnd gnd sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xm_late_n_p late_n late_r vcc vcc sg13_hv_pmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xm_late_n_n late_n late_r gnd gnd sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * pu_n low while fast charge is on and the window is open
-xm_pu_pa pu_n fc_v vcc vcc sg13_hv_pmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xm_pu_pa pu_n fc_q vcc vcc sg13_hv_pmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xm_pu_pb pu_n late_n vcc vcc sg13_hv_pmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xm_pu_na pu_n fc_v pu_x gnd sg13_hv_nmos w=8u l=0.45u ng=2 as=2.7p ad=1.5p ps=17u pd=9u
+xm_pu_na pu_n fc_q pu_x gnd sg13_hv_nmos w=8u l=0.45u ng=2 as=2.7p ad=1.5p ps=17u pd=9u
 xm_pu_nb pu_x late_n gnd gnd sg13_hv_nmos w=8u l=0.45u ng=2 as=2.7p ad=1.5p ps=17u pd=9u
 Cw_pu_n pu_n gnd 30f
 

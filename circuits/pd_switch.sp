@@ -1,5 +1,5 @@
 * Korwa power-down and fast-charge control: level shifters and core discharge switches.
-.subckt pd_switch vcc vddd gnd bias_en fast_charge ctr bcas pd_n en_v pd_v fc_v nfc_v
+.subckt pd_switch vcc vddd gnd bias_en fast_charge ctr bcas pd_n en_v pd_v fc_v nfc_v ok_v iref_ok
 
 * BIAS ENABLE
 * pd_n stays at vddd and turns the rail off first; the latch and its buffers give both vcc-level
@@ -39,4 +39,15 @@ Cw_nfc_v nfc_v gnd 30f
 * on with the base pull-downs, so mid, ctr, e4 and e5 never float above grounded bases
 xm_ctr_off ctr pd_v gnd gnd sg13_hv_nmos w=20u l=0.45u ng=4 as=5.3p ad=3.8p ps=32u pd=21u
 xm_bcas_off bcas pd_v gnd gnd sg13_hv_nmos w=10u l=0.45u ng=2 as=3.4p ad=1.9p ps=21u pd=11u
+
+* REFERENCE FLAG
+* ok_v comes down to vddd through a thick-oxide inverter on vddd, so no thin-oxide gate sees
+* vcc; the thin-oxide inverter then drives the sequencer. With vcc absent ok_v is low and so
+* is iref_ok.
+xm_ok_d_p nok_d ok_v vddd vddd sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xm_ok_d_n nok_d ok_v gnd gnd sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xm_iref_ok_p iref_ok nok_d vddd vddd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xm_iref_ok_n iref_ok nok_d gnd gnd sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Cw_nok_d nok_d gnd 5f
+Cw_iref_ok iref_ok gnd 20f
 .ends pd_switch

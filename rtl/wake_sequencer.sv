@@ -8,6 +8,7 @@ module wake_sequencer #(
     input  logic clk,
     input  logic rst_n,
     input  logic enable,
+    input  logic iref_ok,      // the bias generator's reference-present flag, on vddd
     output logic bias_en,
     output logic fast_charge,
     output logic ready
@@ -18,6 +19,7 @@ module wake_sequencer #(
     logic                  clear_n;
     logic                  gated_clk;
     logic [1:0]            sync;
+    logic                  iref_seen;
     logic                  released;
     logic [COUNT_BITS-1:0] count;
     logic                  charge_done;
@@ -48,7 +50,25 @@ module wake_sequencer #(
             sync <= {sync[0], 1'b1};
     end
 
-    assign released = sync[1];
+    // REFERENCE FLAG
+    // iref_ok rises when the reference current has arrived, asynchronously to
+    // the clock. One flop samples it on the edge that releases the
+    // synchronizer, so a flag that is up within a clock period of enable
+    // starts the count on the same edge as before; a later flag holds the
+    // count, and with it the end of fast charge and ready. The flop's output
+    // is used only on the next edge, a whole 2.5 ns period to resolve: the
+    // flag changes once a wake-up, and taking the flop's resolution time
+    // constant as 30 ps, the chance of an unresolved state is below 1e-30 a
+    // wake-up.
+    // A flag that falls again after the release does not stop the count.
+    always_ff @(posedge gated_clk or negedge clear_n) begin
+        if (!clear_n)
+            iref_seen <= 1'b0;
+        else if (sync[0])
+            iref_seen <= iref_seen | iref_ok;
+    end
+
+    assign released = sync[1] & iref_seen;
 
     // WAKE-UP COUNTER
     // These flops share the asynchronous clear with the synchronizer but hold

@@ -2,19 +2,19 @@
 
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
-.subckt wake_sequencer_io clk rst_n enable bias_en fast_charge ready vddd gnd
+.subckt wake_sequencer_io clk rst_n enable iref_ok bias_en fast_charge ready vddd gnd
 
 * INPUT BRIDGES
 * Both thresholds sit at vddd/2 with no band between them. A band would
 * pass x into the RTL while an input crosses it.
-ain [%vd(clk gnd) %vd(rst_n gnd) %vd(enable gnd)]
-+ [clk_d rst_n_d enable_d] seq_in
+ain [%vd(clk gnd) %vd(rst_n gnd) %vd(enable gnd) %vd(iref_ok gnd)]
++ [clk_d rst_n_d enable_d iref_ok_d] seq_in
 .model seq_in adc_bridge in_low={vddd/2} in_high={vddd/2}
 + rise_delay=2p fall_delay=2p
 
 * RTL
 * Port order follows the module declaration: inputs, then outputs.
-aseq [clk_d rst_n_d enable_d] [bias_en_d fast_charge_d ready_d] seq_rtl
+aseq [clk_d rst_n_d enable_d iref_ok_d] [bias_en_d fast_charge_d ready_d] seq_rtl
 .model seq_rtl d_cosim simulation="ivlng"
 + sim_args=["$ROOT/build/wake_sequencer.vvp"] delay=1e-12
 

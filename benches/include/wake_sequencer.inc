@@ -6,4 +6,4 @@ rclk clk_src clk 50
 vrst rst_src 0 {vddd}
 rrst rst_src rst_n 50
 .include $ROOT/benches/include/sequencer.inc
-xseq clk rst_n enable bias_en fast_charge ready vddd 0 wake_sequencer_io
+xseq clk rst_n enable iref_ok bias_en fast_charge ready vddd 0 wake_sequencer_io
