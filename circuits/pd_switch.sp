@@ -1,21 +1,48 @@
 * Korwa power-down and fast-charge control: level shifters and core discharge switches.
 .subckt pd_switch vcc vddd gnd bias_en fast_charge ctr bcas pd_n en_v pd_v fc_v nfc_v
 
+* VDDD SENSE
+* With vddd below its working range both inputs of each latch are off and the latch falls
+* either way, so force_v holds the macro in power-down whatever the latches hold. The input
+* and its hold device are a copy of a latch side at a lower ratio, so the sense lets go
+* above the vddd that sets the latches, at every corner.
+xm_sense_in vddd_low vddd gnd gnd sg13_hv_nmos w=3u l=0.45u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+xm_sense_hold vddd_low vddd_ok vcc vcc sg13_hv_pmos w=0.4u l=0.45u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u
+* the only current with vddd present; its gate on vddd cuts it to a fifth there
+xm_sense_leak vddd_low vddd vcc vcc sg13_hv_pmos w=0.3u l=100u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* coupled to VCC, so the sense comes up forcing while VCC comes up alone
+xc_sense vddd_low vcc cap_cmim w=4u l=4u
+xm_ok_p vddd_ok vddd_low vcc vcc sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xm_ok_n vddd_ok vddd_low gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xm_force_p force_v vddd_ok vcc vcc sg13_hv_pmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xm_force_n force_v vddd_ok gnd gnd sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xm_run_p run_v force_v vcc vcc sg13_hv_pmos w=8u l=0.45u ng=2 as=2.12p ad=2.12p ps=13.1u pd=13.1u
+xm_run_n run_v force_v gnd gnd sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+
 * BIAS ENABLE
 * pd_n stays at vddd and turns the rail off first; the latch and its buffers give both vcc-level
 * senses, and pd_v drives the pull-downs
-xm_pd_n_p pd_n bias_en vddd vddd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xm_pd_n_n pd_n bias_en gnd gnd sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xm_pd_n_p pd_nd bias_en vddd vddd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xm_pd_n_n pd_nd bias_en gnd gnd sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* With vddd low the pass device parts pd_n from the vddd inverter and pd_n goes to VCC, which
+* holds the mirror rail and iref down; from vddd alone it stayed at 0 V and the rail ran on iref.
+xm_pd_n_pass pd_n run_v pd_nd gnd sg13_hv_nmos w=8u l=0.45u ng=2 as=2.12p ad=2.12p ps=13.1u pd=13.1u
+xm_pd_n_f pd_n run_v vcc vcc sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * input pair strong enough to flip the latch from 1.08 V of gate drive
 xm_ls_en_a en_l bias_en gnd gnd sg13_hv_nmos w=16u l=0.45u ng=4 as=4.2p ad=3p ps=26u pd=17u
-xm_ls_en_b pd_l pd_n gnd gnd sg13_hv_nmos w=16u l=0.45u ng=4 as=4.2p ad=3p ps=26u pd=17u
+xm_ls_en_b pd_l pd_nd gnd gnd sg13_hv_nmos w=16u l=0.45u ng=4 as=4.2p ad=3p ps=26u pd=17u
 xm_ls_en_c en_l pd_l vcc vcc sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xm_ls_en_d pd_l en_l vcc vcc sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* buffers, since the latch's small pull-ups cannot swing the switch gates within a nanosecond
-xm_en_v_p en_v en_l vcc vcc sg13_hv_pmos w=16u l=0.45u ng=4 as=4.2p ad=3p ps=26u pd=17u
+* Buffers, since the latch's small pull-ups cannot swing the switch gates within a nanosecond.
+* They are gated by the sense, so an override never fights a latch.
+xm_en_v_s en_s force_v vcc vcc sg13_hv_pmos w=64u l=0.45u ng=16 as=12.8p ad=12.8p ps=74.4u pd=74.4u
+xm_en_v_p en_v en_l en_s vcc sg13_hv_pmos w=16u l=0.45u ng=4 as=4.2p ad=3p ps=26u pd=17u
 xm_en_v_n en_v en_l gnd gnd sg13_hv_nmos w=8u l=0.45u ng=2 as=2.7p ad=1.5p ps=17u pd=9u
+xm_en_v_f en_v force_v gnd gnd sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xm_pd_v_p pd_v pd_l vcc vcc sg13_hv_pmos w=32u l=0.45u ng=8 as=7.6p ad=6.4p ps=47u pd=39u
-xm_pd_v_n pd_v pd_l gnd gnd sg13_hv_nmos w=16u l=0.45u ng=4 as=4.2p ad=3p ps=26u pd=17u
+xm_pd_v_f pd_v run_v vcc vcc sg13_hv_pmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xm_pd_v_n pd_v pd_l pd_s gnd sg13_hv_nmos w=16u l=0.45u ng=4 as=4.2p ad=3p ps=26u pd=17u
+xm_pd_v_s pd_s run_v gnd gnd sg13_hv_nmos w=48u l=0.45u ng=12 as=9.72p ad=9.72p ps=56.9u pd=56.9u
 
 * FAST CHARGE
 xm_fc_n_p fc_n fast_charge vddd vddd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
@@ -26,8 +53,10 @@ xm_ls_fc_c fc_l nfc_l vcc vcc sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p p
 xm_ls_fc_d nfc_l fc_l vcc vcc sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * nfc_v follows fc_v: driven from the latch's weak pull-up it fell 2 ns after fc_v rose.
 * Both now drive only small gates in the bias generator, so small buffers keep the supply quiet.
-xm_fc_v_p fc_v fc_l vcc vcc sg13_hv_pmos w=8u l=0.45u ng=2 as=2.7p ad=1.5p ps=17u pd=9u
+xm_fc_v_s fc_s force_v vcc vcc sg13_hv_pmos w=32u l=0.45u ng=8 as=6.68p ad=6.68p ps=39.3u pd=39.3u
+xm_fc_v_p fc_v fc_l fc_s vcc sg13_hv_pmos w=8u l=0.45u ng=2 as=2.7p ad=1.5p ps=17u pd=9u
 xm_fc_v_n fc_v fc_l gnd gnd sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xm_fc_v_f fc_v force_v gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xm_nfc_v_p nfc_v fc_v vcc vcc sg13_hv_pmos w=8u l=0.45u ng=2 as=2.7p ad=1.5p ps=17u pd=9u
 xm_nfc_v_n nfc_v fc_v gnd gnd sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 Cw_en_v en_v gnd 30f
