@@ -10,10 +10,14 @@ xm_sense_in vddd_low vddd gnd gnd sg13_hv_nmos w=3u l=0.45u ng=1 as=1.02p ad=1.0
 xm_sense_hold vddd_low vddd_ok vcc vcc sg13_hv_pmos w=0.4u l=0.45u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u
 * the only current with vddd present; its gate on vddd cuts it to a fifth there
 xm_sense_leak vddd_low vddd vcc vcc sg13_hv_pmos w=0.3u l=100u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-* coupled to VCC, so the sense comes up forcing while VCC comes up alone
+* While VCC comes up alone the hold device must win its race with vddd_ok's pull-up: the
+* capacitors and the weak pull-up settle it for ramps of 5 ns to 1 us. With a 1 um pull-up
+* and no capacitor on vddd_ok the sense came up released after a 50 ns ramp and flipped
+* only 220 ns later, with Q7 conducting at 1.8 V meanwhile.
 xc_sense vddd_low vcc cap_cmim w=4u l=4u
-xm_ok_p vddd_ok vddd_low vcc vcc sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xm_ok_p vddd_ok vddd_low vcc vcc sg13_hv_pmos w=0.3u l=2u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xm_ok_n vddd_ok vddd_low gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xc_ok vddd_ok gnd cap_cmim w=4u l=4u
 xm_force_p force_v vddd_ok vcc vcc sg13_hv_pmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xm_force_n force_v vddd_ok gnd gnd sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xm_run_p run_v force_v vcc vcc sg13_hv_pmos w=8u l=0.45u ng=2 as=2.12p ad=2.12p ps=13.1u pd=13.1u
@@ -53,7 +57,7 @@ xm_ls_fc_c fc_l nfc_l vcc vcc sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p p
 xm_ls_fc_d nfc_l fc_l vcc vcc sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * nfc_v follows fc_v: driven from the latch's weak pull-up it fell 2 ns after fc_v rose.
 * Both now drive only small gates in the bias generator, so small buffers keep the supply quiet.
-xm_fc_v_s fc_s force_v vcc vcc sg13_hv_pmos w=32u l=0.45u ng=8 as=6.68p ad=6.68p ps=39.3u pd=39.3u
+xm_fc_v_s fc_s force_v vcc vcc sg13_hv_pmos w=64u l=0.45u ng=16 as=12.8p ad=12.8p ps=74.4u pd=74.4u
 xm_fc_v_p fc_v fc_l fc_s vcc sg13_hv_pmos w=8u l=0.45u ng=2 as=2.7p ad=1.5p ps=17u pd=9u
 xm_fc_v_n fc_v fc_l gnd gnd sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xm_fc_v_f fc_v force_v gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
