@@ -8,7 +8,7 @@
 * above the vddd that sets the latches, at every corner.
 xm_sense_in vddd_low vddd gnd gnd sg13_hv_nmos w=3u l=0.45u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
 xm_sense_hold vddd_low vddd_ok vcc vcc sg13_hv_pmos w=0.4u l=0.45u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u
-* the only current with vddd present; its gate on vddd cuts it to a fifth there
+* the only current with vddd present; its gate on vddd cuts it to a quarter there
 xm_sense_leak vddd_low vddd vcc vcc sg13_hv_pmos w=0.3u l=100u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 * While VCC comes up alone the hold device must win its race with vddd_ok's pull-up: the
 * capacitors and the weak pull-up settle it for ramps of 5 ns to 1 us. With a 1 um pull-up
