@@ -2,6 +2,7 @@ Korwa operating point: bias headroom and DC VCE of every npn, drive off
 .include $ROOT/circuits/networks.sp
 .include $ROOT/circuits/korwa.sp
 .include $ROOT/benches/include/trim.inc
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 vvcc vcc 0 {vdd}
 vvddd vddd 0 {vddd}
@@ -12,8 +13,11 @@ vfast fast_src 0 0
 rfast fast_src fast_charge 100
 vin src 0 0
 rsrc src rf_in 50
-xdut rf_in rf_out vcc vddd 0 iref bias_en fast_charge trim0 trim1 trim2 trim3 trim4 korwa
+xdut rf_in rf_out vcc vddd 0 iref bias_en fast_charge trim0 trim1 trim2 trim3 trim4 iref_ok korwa
+* the sequencer's input on the reference flag
+xload_iref_ok iref_ok_in iref_ok vddd 0 sg13g2_buf_4
 rload rf_out 0 50
+rtimer_hold vcc xdut.xbias.xbg.tm_c 1e12
 
 .control
 set num_threads=1
@@ -52,7 +56,9 @@ foreach ref cas cb bc
 end
 
 * FAST CHARGE HELD ON, FOR THE COPIES' SINKS
+* the timer would end fast charge at DC, so its capacitor is held at vcc
 alter vfast dc = $&vddd
+alter rtimer_hold = 1
 op
 foreach ref cas cb bc
   let vce = v(xdut.xbias.xbg.t_$ref) - v(xdut.xbias.xbg.ec_$ref)

@@ -105,7 +105,7 @@ def write(folder, name, lines):
 
 def macro_lines():
     # the load resistor comes with the harmonics bench's sources
-    return ["xdut rf_in rf_out vcc vddd 0 iref bias_en fast_charge trim0 trim1 trim2 trim3 trim4 korwa"]
+    return ["xdut rf_in rf_out vcc vddd 0 iref bias_en fast_charge trim0 trim1 trim2 trim3 trim4 iref_ok korwa"]
 
 
 def reference_deck(folder, name, fin, amplitude):

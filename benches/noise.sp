@@ -2,6 +2,7 @@ Korwa bias noise: spot noise at 1 MHz at every bias and Vtune node, drive off
 .include $ROOT/circuits/networks.sp
 .include $ROOT/circuits/korwa.sp
 .include $ROOT/benches/include/trim.inc
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 * SUPPLIES
 vvcc vcc 0 {vdd}
@@ -16,7 +17,9 @@ rfast fast_src fast_charge 100
 vin src 0 dc 0 ac 0
 rsrc src rf_in 50
 
-xdut rf_in rf_out vcc vddd 0 iref bias_en fast_charge trim0 trim1 trim2 trim3 trim4 korwa
+xdut rf_in rf_out vcc vddd 0 iref bias_en fast_charge trim0 trim1 trim2 trim3 trim4 iref_ok korwa
+* the sequencer's input on the reference flag
+xload_iref_ok iref_ok_in iref_ok vddd 0 sg13g2_buf_4
 rload rf_out 0 50
 
 * RESISTOR NOISE CHECK

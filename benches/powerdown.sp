@@ -27,7 +27,9 @@ iiref vcc iref pwl(0 50u {t_off-10p} 50u {t_off+40p} 0)
 vin src 0 dc 0 sin(0 0.6325 {fin} 0 0 0)
 rsrc src rf_in 50
 
-xdut rf_in rf_out vcc vddd 0 iref bias_en fast_charge trim0 trim1 trim2 trim3 trim4 korwa
+xdut rf_in rf_out vcc vddd 0 iref bias_en fast_charge trim0 trim1 trim2 trim3 trim4 iref_ok korwa
+* the sequencer's input on the reference flag
+xload_iref_ok iref_ok_in iref_ok vddd 0 sg13g2_buf_4
 rload rf_out 0 50
 
 .end

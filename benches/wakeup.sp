@@ -23,5 +23,5 @@ iiref vcc iref pwl(0 {50u*always_on} {t_enable-10p} {50u*always_on} {t_enable+40
 vin src 0 dc 0 sin(0 0.6325 {fin} 0 0 0)
 rsrc src rf_in 50
 
-xdut rf_in rf_out vcc vddd 0 iref bias_en fast_charge trim0 trim1 trim2 trim3 trim4 korwa
+xdut rf_in rf_out vcc vddd 0 iref bias_en fast_charge trim0 trim1 trim2 trim3 trim4 iref_ok korwa
 rload rf_out 0 50

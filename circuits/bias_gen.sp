@@ -26,36 +26,49 @@ xm_rail_fc_off nb_fc nfc_d gnd gnd sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.
 Cw_nb_fc nb_fc gnd 20f
 
 * REFERENCE SENSE
-* A sink unit on the rail against a resistor from vcc: s_ok falls through the first inverter's
-* threshold once the unit carries about half its 25 uA, near half the nominal reference. The
-* cascode, biased from the iref pin, keeps the unit's collector capacitance off s_ok and its
-* VCE low; at full current the unit saturates, which is harmless here, since its extra base
-* current comes from the helper's emitter and not from iref.
-xq_ok s_ok nbias e_ok gnd npn13G2 Nx=2
+* A two-unit sink on the rail against a resistor from vcc: the first stage's PMOS turns on once
+* the sink carries about two thirds of its 50 uA, against a weak pull-down that costs about 10 uA
+* while enabled and nothing in power-down. The cascode's gate on the iref pin holds the sink's
+* VCE near 0.7 V, so no npn here sees more than 1.5 V while it conducts.
+xq_ok c_ok nbias e_ok gnd npn13G2 Nx=2
 xr_ok e_ok gnd gnd rppd w=2u l=15.3u b=0
-xr_ok_load vcc s_ok gnd rppd w=0.5u l=86u b=0
-xm_ok_a_p ok_a s_ok vcc vcc sg13_hv_pmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xm_ok_a_n ok_a s_ok gnd gnd sg13_hv_nmos w=0.5u l=0.9u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xm_nok_p nok_v ok_a vcc vcc sg13_hv_pmos w=8u l=0.45u ng=2 as=2.7p ad=1.5p ps=17u pd=9u
-xm_nok_n nok_v ok_a gnd gnd sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-* ok_v charges the timer and the pull-up window through their resistors
-xm_ok_p ok_v nok_v vcc vcc sg13_hv_pmos w=16u l=0.45u ng=4 as=4.2p ad=3p ps=26u pd=17u
-xm_ok_n ok_v nok_v gnd gnd sg13_hv_nmos w=8u l=0.45u ng=2 as=2.7p ad=1.5p ps=17u pd=9u
+xm_ok_cas s_ok iref c_ok gnd sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xr_ok_load vcc s_ok gnd rppd w=0.5u l=58u b=0
+xm_ok_a_p ok_a s_ok vcc vcc sg13_hv_pmos w=8u l=0.45u ng=2 as=2.7p ad=1.5p ps=17u pd=9u
+xm_ok_a_n ok_a vcc gnd gnd sg13_hv_nmos w=0.5u l=12u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xm_nok_p nok_v ok_a vcc vcc sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xm_nok_n nok_v ok_a gnd gnd sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xm_ok_p ok_v nok_v vcc vcc sg13_hv_pmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xm_ok_n ok_v nok_v gnd gnd sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 Cw_s_ok s_ok gnd 2f
 Cw_ok_a ok_a gnd 3f
 Cw_nok_v nok_v gnd 20f
-Cw_ok_v ok_v gnd 20f
+Cw_ok_v ok_v gnd 10f
+
+* CHARGE REQUEST
+* run_q is fast charge asked for with the reference present. The timer and the pull-up window
+* start from it and not from ok_v, so with fast charge off both sit in their reset state
+* whatever the sense says. Driven from ok_v, they closed a loop through the rail that stopped
+* every operating point of the macro.
+xm_rq_p1 rq_a nfc_v vcc vcc sg13_hv_pmos w=8u l=0.45u ng=2 as=2.7p ad=1.5p ps=17u pd=9u
+xm_rq_p2 run_q nok_v rq_a vcc sg13_hv_pmos w=8u l=0.45u ng=2 as=2.7p ad=1.5p ps=17u pd=9u
+xm_rq_n1 run_q nfc_v gnd gnd sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xm_rq_n2 run_q nok_v gnd gnd sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+Cw_run_q run_q gnd 20f
 
 * FAST-CHARGE TIMER
-* Once the flag is up, a sink unit discharges tm_c from vcc, so the time follows iref and one
+* A sink unit discharges tm_c from vcc while run_q is high, so the time follows iref and one
 * capacitor rather than a resistor's corner. It ends fast charge should the clock stop; the
-* count ends it first whenever the clock runs. tm_c is held at vcc while ok_v is low, in
-* power-down too, and the discharged unit then carries no collector current.
-xm_tm_pre tm_c ok_v vcc vcc sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xm_tm_sw tm_c ok_v tm_s gnd sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xq_tm tm_s nbias e_tm gnd npn13G2 Nx=1
-xr_tm e_tm gnd gnd rppd w=1u l=15.3u b=0
-xc_tm tm_c gnd cap_cmim w=12u l=12u
+* count ends it first whenever the clock runs. Once run out, the unit is switched off and a
+* weak pull-down holds tm_c, so no npn sits saturated and leakage cannot restart the charge.
+xm_tm_pre tm_c run_q vcc vcc sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xm_tm_cas tm_c k_bc c_tm gnd sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xq_tm c_tm nbias e_tm gnd npn13G2 Nx=1
+xr_tm e_tm s_tm gnd rppd w=1u l=15.3u b=0
+xm_tm_on s_tm run_q s_tm2 gnd sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xm_tm_live s_tm2 tm_n gnd gnd sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xm_tm_hold tm_c tm_f gnd gnd sg13_hv_nmos w=0.5u l=4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xc_tm tm_c gnd cap_cmim w=9.5u l=9.5u
 * Schmitt stage, so the slow ramp gives one clean edge
 xm_tm_p1 tm_pa tm_c vcc vcc sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xm_tm_p2 tm_x tm_c tm_pa vcc sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -67,6 +80,7 @@ xm_tm_n_p tm_n tm_x vcc vcc sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=
 xm_tm_n_n tm_n tm_x gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xm_tm_f_p tm_f tm_n vcc vcc sg13_hv_pmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xm_tm_f_n tm_f tm_n gnd gnd sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+Cw_c_tm c_tm gnd 5f
 Cw_tm_x tm_x gnd 3f
 Cw_tm_n tm_n gnd 5f
 Cw_tm_f tm_f gnd 10f
@@ -115,7 +129,7 @@ Cw_fc_d fc_d gnd 30f
 * from its pull-up's overshoot while the copy still holds its gate; released together with
 * the switches, the falling outputs dragged the megohm filter nodes down through the
 * followers' gate capacitance.
-xr_late ok_v late_r gnd rppd w=1u l=70u b=0
+xr_late run_q late_r gnd rppd w=1u l=70u b=0
 xc_late late_r gnd cap_cmim w=14u l=14u
 xm_late_rst late_r pd_v gnd gnd sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xm_late_n_p late_n late_r vcc vcc sg13_hv_pmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u

@@ -1,3 +1,4 @@
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 * SUPPLIES
 * bond wire and pad of the supply
 vvcc vcc_pad 0 {vdd}
@@ -17,7 +18,9 @@ rfast fast_src fast_charge 100
 vin src 0 dc 0 sin(0 0.6325 {fin} 0 0 0)
 rsrc src rf_in 50
 
-xdut rf_in rf_out vcc vddd 0 iref bias_en fast_charge trim0 trim1 trim2 trim3 trim4 korwa
+xdut rf_in rf_out vcc vddd 0 iref bias_en fast_charge trim0 trim1 trim2 trim3 trim4 iref_ok korwa
+* the sequencer's input on the reference flag
+xload_iref_ok iref_ok_in iref_ok vddd 0 sg13g2_buf_4
 rload rf_out 0 50
 
 .control
