@@ -1,0 +1,131 @@
+"""Decks, runs and readings shared by the late-reference and stopped-clock benches: the bias
+blocks alone (benches/bias_wake.sp) woken by the sequencer, drive off."""
+import os
+import re
+import struct
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path.cwd()
+sys.path.insert(0, str(ROOT))
+from tools.ngspice import inline, run  # noqa: E402
+
+T_ENABLE = 1.01e-9
+IREF = 50e-6
+BIAS = "xbias"
+# the megohm filters, which fast charge sets
+CHARGED = {"gf_cas": "xbias.xbg.gf_cas", "gf_cb": "xbias.gf_cb", "gf_bc": "xbias.xbg.gf_bc"}
+# enable lands 0.05 ns before a rising clock edge, as in the wake-up bench's before_edge phase
+CLK_DELAY = T_ENABLE + 0.05e-9 - 10e-12
+STEP = "5p"
+# the seed run takes the enable edge at a finer step: at 5 ps the solver stepped back across
+# the sequencer's enable event, which d_cosim cannot follow
+
+
+def iref_source(t_iref):
+    if t_iref is None:
+        return "iiref vcc iref 0"
+    return f"iiref vcc iref pwl(0 0 {t_iref - 10e-12:.6g} 0 {t_iref + 40e-12:.6g} {IREF:.6g})"
+
+
+def sequencer(clock):
+    """The sequencer's include, with its clock running or held at 'low' or 'high' from the start."""
+    lines = inline(ROOT / "benches/include/wake_sequencer.inc", ROOT)
+    if clock != "running":
+        level = "0" if clock == "low" else "{vddd}"
+        lines = [re.sub(r"^vclk clk_src 0 .*$", f"vclk clk_src 0 {level}", line) for line in lines]
+    return lines
+
+
+def write_deck(folder, name, body, probes, stop, params="", control=()):
+    lines = [
+        f"Korwa bias wake-up, {name}",
+        f".include {os.environ['SIGNOFF_HEADER']}",
+        f".include {os.environ['SIGNOFF_NETLIST']}",
+        *inline(ROOT / "benches/bias_wake.sp", ROOT)[1:],
+        *body,
+        ".option rshunt=1e12",
+        f".param t_enable={T_ENABLE:.6g} clk_delay={CLK_DELAY:.6g} {params}",
+        ".control",
+        "set num_threads=1",
+        *control,
+    ]
+    if stop:
+        lines += [
+            f"save {' '.join(probes)}",
+            f"tran 1p {stop:.6g} 0 {STEP}",
+            "set wr_singlescale",
+            "set wr_vecnames",
+            f"wrdata {name}.txt {' '.join(probes)}",
+        ]
+    lines += [".endc", ".end"]
+    deck = Path(folder) / f"{name}.sp"
+    deck.write_text("\n".join(lines) + "\n")
+    return deck
+
+
+# ALWAYS-ON REFERENCE
+# The enabled operating point of these blocks alone does not solve from scratch (every gmin and
+# source step fails), so it is seeded with the state at the end of a woken run.
+TOP_NODES = ("vcc", "vcc_b", "iref", "iref_ok", "vb_ce", "vb_cas", "vb_cb", "vtune", "vb_buf", "vb_bcas",
+             "ctr", "bcas")
+
+
+def reference(folder, name="reference"):
+    """Supply currents (A) and filter voltages of the always-on operating point."""
+    folder = Path(folder)
+    body = [iref_source(T_ENABLE), *sequencer("running")]
+    seed = write_deck(folder, f"{name}_seed", body, [], 0,
+                      control=["save all", "tran 1p 25n 24.9n 2p", "set filetype=binary", f"write {name}_seed.raw"])
+    run(folder, seed, f"{name}_seed.raw")
+    nodes = last_point(folder / f"{name}_seed.raw")
+    nodeset = [f".nodeset v({node})={value:.6g}" for node, value in nodes.items()
+               if node.startswith(("xbias.", "xdecap.")) or node in TOP_NODES]
+    body = ["iiref vcc iref dc 50u", *inline(ROOT / "benches/include/always_on.inc", ROOT), *nodeset]
+    probes = ["i(vvcc)", "i(vvddd)", *[f"v({node})" for node in CHARGED.values()]]
+    deck = write_deck(folder, name, body, probes, 0, control=["op", f"print {' '.join(probes)}"])
+    log = run(folder, deck)
+    values = {}
+    for probe in probes:
+        found = re.search(rf"^{re.escape(probe)} = (\S+)", log, flags=re.M)
+        if not found:
+            raise RuntimeError(f"{name}: no {probe} in the operating point")
+        values[probe] = float(found.group(1))
+    return values
+
+
+def last_point(path):
+    """Node voltages at the last time point of a binary ngspice raw file."""
+    data = Path(path).read_bytes()
+    start = data.index(b"Binary:\n") + len(b"Binary:\n")
+    header = data[:start].decode(errors="replace").splitlines()
+    count = int(next(line for line in header if line.startswith("No. Variables:")).split(":")[1])
+    points = int(next(line for line in header if line.startswith("No. Points:")).split(":")[1])
+    names = []
+    at = header.index("Variables:") + 1
+    for line in header[at:at + count]:
+        words = line.split()
+        names.append((words[1], words[2]))
+    values = struct.unpack_from(f"<{count}d", data, start + (points - 1) * count * 8)
+    return {name[2:-1] if name.startswith("v(") else name: value
+            for (name, kind), value in zip(names, values) if kind == "voltage" and "#" not in name}
+
+
+def crossing(time, values, level, rising, after=0.0):
+    above = values > level
+    edges = np.nonzero((above[1:] != above[:-1]) & (above[1:] == rising) & (time[1:] > after))[0]
+    if len(edges) == 0:
+        return None
+    i = edges[0]
+    return time[i] + (level - values[i]) * (time[i + 1] - time[i]) / (values[i + 1] - values[i])
+
+
+def settled_after(time, values, target, band):
+    """The last time the trace is outside target +- band, or the record's start if never."""
+    outside = np.nonzero(np.abs(values - target) > band)[0]
+    if len(outside) == 0:
+        return time[0]
+    i = outside[-1]
+    return time[min(i + 1, len(time) - 1)]
