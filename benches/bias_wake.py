@@ -20,8 +20,9 @@ CHARGED = {"gf_cas": "xbias.xbg.gf_cas", "gf_cb": "xbias.gf_cb", "gf_bc": "xbias
 # enable lands 0.05 ns before a rising clock edge, as in the wake-up bench's before_edge phase
 CLK_DELAY = T_ENABLE + 0.05e-9 - 10e-12
 STEP = "5p"
-# the seed run takes the enable edge at a finer step: at 5 ps the solver stepped back across
-# the sequencer's enable event, which d_cosim cannot follow
+# A run with iref on the enable edge takes a finer step: at 5 ps the solver stepped back across
+# the sequencer's enable event, which d_cosim cannot follow.
+FINE_STEP = "2p"
 
 
 def iref_source(t_iref):
@@ -39,7 +40,7 @@ def sequencer(clock):
     return lines
 
 
-def write_deck(folder, name, body, probes, stop, params="", control=()):
+def write_deck(folder, name, body, probes, stop, params="", control=(), step=STEP):
     lines = [
         f"Korwa bias wake-up, {name}",
         f".include {os.environ['SIGNOFF_HEADER']}",
@@ -55,7 +56,7 @@ def write_deck(folder, name, body, probes, stop, params="", control=()):
     if stop:
         lines += [
             f"save {' '.join(probes)}",
-            f"tran 1p {stop:.6g} 0 {STEP}",
+            f"tran 1p {stop:.6g} 0 {step}",
             "set wr_singlescale",
             "set wr_vecnames",
             f"wrdata {name}.txt {' '.join(probes)}",
@@ -78,7 +79,7 @@ def reference(folder, name="reference"):
     folder = Path(folder)
     body = [iref_source(T_ENABLE), *sequencer("running")]
     seed = write_deck(folder, f"{name}_seed", body, [], 0,
-                      control=["save all", "tran 1p 25n 24.9n 2p", "set filetype=binary", f"write {name}_seed.raw"])
+                      control=["save all", f"tran 1p 25n 24.9n {FINE_STEP}", "set filetype=binary", f"write {name}_seed.raw"])
     run(folder, seed, f"{name}_seed.raw")
     nodes = last_point(folder / f"{name}_seed.raw")
     nodeset = [f".nodeset v({node})={value:.6g}" for node, value in nodes.items()

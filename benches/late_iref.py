@@ -7,7 +7,7 @@ from pathlib import Path
 
 ROOT = Path.cwd()
 sys.path.insert(0, str(ROOT))
-from benches.bias_wake import (CHARGED, T_ENABLE, crossing, iref_source, reference,  # noqa: E402
+from benches.bias_wake import (CHARGED, FINE_STEP, STEP, T_ENABLE, crossing, iref_source, reference,  # noqa: E402
                                sequencer, settled_after, write_deck)
 from measure import read_wrdata  # noqa: E402
 from tools.ngspice import run, write_spiceinit  # noqa: E402
@@ -23,7 +23,7 @@ PROBES = ["v(ready)", "v(fast_charge)", "v(iref_ok)", "v(xbias.xbg.fc_q)", *[f"v
 
 def woken(folder, name, late):
     body = [iref_source(T_ENABLE + late), *sequencer("running")]
-    deck = write_deck(folder, name, body, PROBES, T_ENABLE + late + TAIL)
+    deck = write_deck(folder, name, body, PROBES, T_ENABLE + late + TAIL, step=FINE_STEP if late == 0 else STEP)
     run(folder, deck, f"{name}.txt")
     return read_wrdata(Path(folder) / f"{name}.txt")
 

@@ -9,7 +9,7 @@ import numpy as np
 
 ROOT = Path.cwd()
 sys.path.insert(0, str(ROOT))
-from benches.bias_wake import T_ENABLE, crossing, iref_source, reference, sequencer, write_deck  # noqa: E402
+from benches.bias_wake import FINE_STEP, T_ENABLE, crossing, iref_source, reference, sequencer, write_deck  # noqa: E402
 from measure import read_wrdata  # noqa: E402
 from tools.ngspice import run, write_spiceinit  # noqa: E402
 
@@ -23,7 +23,7 @@ PROBES = ["i(vvcc)", "v(ready)", "v(fast_charge)", "v(xbias.xbg.fc_q)"]
 def held(folder, clock):
     name = f"clock_{clock}"
     body = [iref_source(T_ENABLE), *sequencer(clock)]
-    deck = write_deck(folder, name, body, PROBES, STOP)
+    deck = write_deck(folder, name, body, PROBES, STOP, step=FINE_STEP)
     run(folder, deck, f"{name}.txt")
     return read_wrdata(Path(folder) / f"{name}.txt")
 

@@ -47,6 +47,7 @@ capacitors appear only as marked wire-load estimates and inside the inductor and
 | clk, rst_n, enable | in | 1.2 V CMOS | sequencer clock, reset, frame enable |
 | trim[4:0] | in | 1.2 V CMOS, static | Vtune code |
 | ready | out | 1.2 V CMOS | 4f0 is settled |
+| iref_ok | out (macro to sequencer) | 1.2 V CMOS | high once the reference current is present |
 
 ## Results
 

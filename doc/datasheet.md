@@ -32,6 +32,7 @@ powers down between radar frames and wakes within 20 ns under a 400 MHz sequence
 | enable | in | 1.2 V CMOS | frame enable, asynchronous |
 | trim[4:0] | in | 1.2 V CMOS, static | Vtune code, 16 for this design |
 | ready | out | 1.2 V CMOS | 4f0 has settled |
+| iref_ok | out, macro to sequencer | 1.2 V CMOS | high once the reference current is present |
 
 ## Operating conditions
 
@@ -103,6 +104,15 @@ enable 0.1 ns after and 0.05 ns before a rising clock edge, which are the longes
 synchroniser delays. The plot shows the slow corner, where 4f0 settles last.
 
 ![Wake-up at the slow corner](wakeup.png)
+
+### Supply order, reference and clock
+
+VCC may come up before vddd, and vddd may drop while the macro is biased: a VCC-domain sense of
+vddd then holds the macro in power-down whatever bias_en says. The sequencer starts its count
+only once iref_ok is high, so fast charge and ready wait for the reference current, and iref
+must be present before ready can rise. Should the clock stop, fast charge still ends on a timer
+in the bias generator (about 16 to 20 ns after the flag), and ready stays low until the clock
+runs again.
 
 ## Trim
 
