@@ -469,3 +469,108 @@ set it: 257 CPU-min would fill 8 cores in about 32 min.
   make sim on the shared ngspice run); in the last every bench ran slower alike (a wake-up corner
   20 min against 15, the fast power-down corner 15 min against 12), so the wall time on this
   machine varies by about a quarter from run to run.
+
+## Supply order, a late reference and a stopped clock
+
+The macro now has three guards that the earlier wake-up never needed. A VCC-domain sense of
+vddd in pd_switch holds power-down while vddd is absent. A reference sense in the bias
+generator raises a flag, `iref_ok`, once the mirror rail carries current, and the sequencer
+starts its count only after it has seen the flag. A timer in the bias generator ends fast
+charge if the count never does. The flag reaches the sequencer through a thick-oxide inverter
+on vddd and a thin-oxide one, so it is a plain vddd-level signal and no thin gate sees VCC.
+Every bench that places the macro now connects `iref_ok`; where no sequencer is present its
+load is the input of a kit sg13g2_buf_4 on vddd, as the sequencer's input bridge would be.
+
+### Reference sense and timer
+
+- **Sense speed.** The first sense was an Nx=2 unit straight onto a 45 kohm load, saturating
+  at full current, with a ratioed first inverter. On the bias blocks alone (typical, enable at
+  1 ns with iref on its edge) the flag rose 4.6 ns after enable: the inverter tripped only
+  when s_ok was 1.3 V below VCC, and its output then rose in 2 ns against its own NMOS. The
+  wake-up bench's before_edge phase needs the flag within about 2.5 ns, one clock period. The
+  sense is now an Nx=2 unit (50 uA) with an NMOS cascode whose gate is on the iref pin, a
+  30 kohm load, and a first stage of an 8 um PMOS against a weak long NMOS (about 10 uA while
+  enabled, nothing in power-down). The cascode holds the unit's VCE near 0.7 V. The flag now
+  rises 1.9 ns after enable at typical, 2.0 ns at slow and slow_hot and 1.7 ns at fast (bias
+  blocks alone, plain decks under build/).
+- **Timer length.** The first timer capacitor (12 x 12 um) ended fast charge 25.7 ns after the
+  flag at typical (24.1 ns fast, 26.3 ns slow), twice the count's 12.5 ns and more. With
+  9.5 x 9.5 um the timer runs 17.4 ns from the flag at typical, 17.5 ns at slow, 19.9 ns at
+  slow_hot and 16.2 ns at fast, so it never ends fast charge before the count would (the count
+  ends it at most about 10 ns after the first clock edge that sees the flag), and with the
+  clock stopped fast charge ends 18 to 22 ns after enable.
+- **Timer state.** The first timer left its sink saturated, collector floating, once it had
+  run out, drawing its whole 25 uA into the base from the rail. The sink now has an emitter
+  switch that opens when the timer has run out, a weak pull-down holds the capacitor, and the
+  precharge PMOS resets it whenever fast charge is not asked for.
+- **Charge request.** The timer and the pull-up window start from `run_q`, fast charge asked
+  for with the flag up, rather than from the flag itself, so with fast charge off both sit in
+  their reset state whatever the sense reads.
+- **iref absent.** With enable high and no iref, the flag stays below 31 uV at fast, fast
+  charge never starts and VCC draws 3.01 mA at fast (2.08 mA at slow) on the bias blocks
+  alone, against 2.55 mA with iref: the resistor-fed followers run with their gates at ground.
+  The RF stages were not part of that run.
+- **Power-down.** Bias blocks alone at fast, operating point: VCC 1.0557 uA against 1.0504 uA
+  before the sense and timer; vddd 0.279 uA against 0.178 uA, the flag's inverters and the
+  load buffer's input. The power-down bench itself did not run (see below).
+
+### Operating point of the whole macro
+
+No enabled operating point of the macro solves with these changes: the dc bench, the wake-up
+bench's always-on run and every deck that starts biased stop with dynamic and true gmin
+stepping, source stepping and the transient operating point all failing, the time step
+collapsing in the reference npn xq_ref (NaN in its self-heating) or in the core's Q3. A
+solution exists: the bias blocks' operating point solves at once when seeded with the state at
+the end of a woken transient. What we found:
+
+- The macro of the supply-order change alone, before the reference sense, already fails in the
+  dc bench: the first operating point at slow_hot, and the second (fast charge held on) at
+  typical. It solves at slow.
+- With the vddd sense replaced by its released state (a test only), both of the dc bench's
+  operating points solve at typical and fast with the reference sense and timer in place, but
+  not at slow_hot. The sense is a ratioed copy of a latch side that holds itself through
+  vddd_ok, close to its fold by design, and the gmin path crosses that fold.
+- Removing parts of the reference sense changed the outcome from run to run without a pattern
+  (for example the cascode's gate on the vb_bcas tap failed where the same gate on vcc solved),
+  so no single device is the cause.
+- `gminfactor=2` solved typical and slow but not fast or slow_hot; `gminfactor` 1.2 to 4,
+  `gshunt`, `gmin`, `rshunt`, `itl1`, `gminsteps`/`srcsteps`, KLU, `pivtol`, `.optran` with
+  supply ramps of 10 to 300 ns, node sets on the sense, the rail or the replica nodes, and
+  clamp diodes on the iref pin solved at no corner where the plain run failed.
+
+The benches on the bias blocks alone start from power-down, whose operating point solves, and
+their always-on reference is seeded from a woken run. The dc bench now holds the timer's
+capacitor at VCC for its fast-charge-held operating point, since at DC the timer would have
+ended fast charge.
+
+### Wake-up with iref on time
+
+The wake-up bench at typical (`signoff sim signoff/korwa.toml wakeup --corner typical`, run
+`build/signoff/wake_typ`) failed on its always-on run's operating point, so it printed no
+figure. Its two enable phases did run, and from their records ready rises 20.107 ns
+(before_edge) and 22.457 ns (after_edge) after enable and fast charge ends 10.131 and
+12.481 ns after enable, the same as before the change. Settling, the end power and phase and the
+filter errors need the always-on run and were not measured.
+
+### Late reference and stopped clock
+
+Both benches run the bias generator, the Vtune DAC and pd_switch with the sequencer in
+co-simulation (`benches/bias_wake.sp`, `benches/bias_wake.py`), drive off and no RF stages.
+Their always-on reference is an operating point seeded from a 25 ns woken run, since it does
+not solve from scratch. A run with iref on the enable edge takes 2 ps steps: at 5 ps the
+solver stepped back across the sequencer's enable event, which d_cosim cannot follow ("time
+reversal").
+
+- **late_iref** (iref 15, 30 and 100 ns after enable, and once on the enable edge for
+  comparison): the flag rises 1.85 ns after iref, ready 20.11 ns after iref, and fast charge
+  ends 10.13 ns after iref, exactly as for iref on the enable edge. At ready gf_cas is still
+  5.0 to 5.1 mV from its always-on value (5.26 mV with iref on time), gf_cb 1.6 to 1.7 mV and
+  gf_bc 0.5 mV, and gf_cas is still outside 3 mV at the end of the record, so
+  `ready_margin_filter_ns` reads the record's tail (-6.89 ns) and misses its row at typical.
+  The late reference adds nothing here: the same error follows a wake-up with iref on time, as
+  the wake-up bench's filter_charge_error row already shows for the whole macro.
+- **stopped_clock** (clock held low, and held high, from before enable): ready stays at 0 V,
+  fast charge ends by the timer 19.17 ns after enable at typical, and VCC then draws 0.96 uA
+  more than the always-on run. We set the rows at 30 ns, about 2.5 times the count's 12.5 ns,
+  and 50 uA, a thirtieth of the bias generator's 1.5 mA budget, which the copies' 6 mA would
+  exceed at once.
