@@ -14,10 +14,10 @@ from measure import read_wrdata  # noqa: E402
 from tools.ngspice import run, write_spiceinit  # noqa: E402
 
 CLOCKS = ("low", "high")
-STOP = 32e-9
+STOP = 40e-9
 # the DC current is averaged over the last AVERAGE of the record, well after the timer has run out
 AVERAGE = 5e-9
-PROBES = ["i(vvcc)", "v(ready)", "v(fast_charge)", "v(xbias.xbg.fc_q)"]
+PROBES = ["i(vvcc)", "v(ready)", "v(fast_charge)", "v(xbias.xbg.fc_q)", "v(xbias.xbg.fc_d)"]
 
 
 def held(folder, clock):
@@ -46,12 +46,15 @@ def main():
         fc_q = rec.column("v(xbias.xbg.fc_q)")
         fc_on = crossing(t, fc_q, vdd / 2, True, T_ENABLE)
         fc_off = crossing(t, fc_q, vdd / 2, False, fc_on or T_ENABLE)
-        if fc_on is None or fc_off is None:
+        # the copies and their rails switch off on fc_d, after the filter switches open on fc_q
+        copies_off = crossing(t, rec.column("v(xbias.xbg.fc_d)"), vdd / 2, False, fc_off or T_ENABLE)
+        if fc_on is None or fc_off is None or copies_off is None:
             raise RuntimeError(f"clock {clock}: fast charge never started or never ended")
         late = t >= t[-1] - AVERAGE
         current = -np.trapezoid(rec.column("i(vvcc)")[late], t[late]) / (t[late][-1] - t[late][0]) * 1e6
-        print(f"charge_end_ns = {(fc_off - T_ENABLE) * 1e9:.6g}")
-        print(f"charge_end_ns_clock_{clock} = {(fc_off - T_ENABLE) * 1e9:.6g}")
+        print(f"switch_release_ns_clock_{clock} = {(fc_off - T_ENABLE) * 1e9:.6g}")
+        print(f"charge_end_ns = {(copies_off - T_ENABLE) * 1e9:.6g}")
+        print(f"charge_end_ns_clock_{clock} = {(copies_off - T_ENABLE) * 1e9:.6g}")
         print(f"vcc_ua_clock_{clock} = {current:.6g}")
         print(f"excess_ua = {current - ref_ua:.6g}")
         print(f"excess_ua_clock_{clock} = {current - ref_ua:.6g}")
