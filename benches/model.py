@@ -59,8 +59,9 @@ def supplies():
     """Supplies, bias controls and drive of the harmonics bench, without the macro and its .control."""
     text = (ROOT / "benches/include/harmonics.inc").read_text().split(".control")[0]
     text, found = re.subn(r"^xdut .*korwa$", "", text, flags=re.M)
-    if found != 1:
-        raise FitError("benches/include/harmonics.inc: no single xdut line")
+    text, loads = re.subn(r"^cload_iref_ok .*$", "", text, flags=re.M)
+    if found != 1 or loads != 1:
+        raise FitError("benches/include/harmonics.inc: no single xdut line or iref_ok load")
     return text
 
 
@@ -105,7 +106,8 @@ def write(folder, name, lines):
 
 def macro_lines():
     # the load resistor comes with the harmonics bench's sources
-    return ["xdut rf_in rf_out vcc vddd 0 iref bias_en fast_charge trim0 trim1 trim2 trim3 trim4 iref_ok korwa"]
+    return ["xdut rf_in rf_out vcc vddd 0 iref bias_en fast_charge trim0 trim1 trim2 trim3 trim4 iref_ok korwa",
+            "cload_iref_ok iref_ok 0 5f"]
 
 
 def reference_deck(folder, name, fin, amplitude):

@@ -34,7 +34,7 @@ def sources(drive):
         "xdecap vcc 0 supply_decap",
         f"xrf rf_in rf_out vcc 0 {' '.join('rf_' + n for n in NODES)} ctr bcas korwa_rf",
         "xbias vcc vddd 0 iref bias_en fast_charge trim0 trim1 trim2 trim3 trim4",
-        f"+ {' '.join(NODES)} ctr bcas korwa_bias",
+        f"+ {' '.join(NODES)} ctr bcas iref_ok korwa_bias",
     ])
     text, found = re.subn(r"^xdut .*korwa$", split, text, flags=re.M)
     if found != 1:

@@ -1,4 +1,3 @@
-.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 * SUPPLIES
 * bond wire and pad of the supply
 vvcc vcc_pad 0 {vdd}
@@ -20,7 +19,7 @@ rsrc src rf_in 50
 
 xdut rf_in rf_out vcc vddd 0 iref bias_en fast_charge trim0 trim1 trim2 trim3 trim4 iref_ok korwa
 * the sequencer's input on the reference flag
-xload_iref_ok iref_ok_in iref_ok vddd 0 sg13g2_buf_4
+cload_iref_ok iref_ok 0 5f
 rload rf_out 0 50
 
 .control
