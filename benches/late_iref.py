@@ -34,7 +34,7 @@ def main():
     vddd = float(os.environ["SIGNOFF_VDDD"])
     write_spiceinit(folder)
 
-    with concurrent.futures.ThreadPoolExecutor(3) as pool:
+    with concurrent.futures.ThreadPoolExecutor(2) as pool:
         ref_job = pool.submit(reference, folder)
         jobs = {name: pool.submit(woken, folder, name, late) for name, late in {**LATE, **ON_TIME}.items()}
         ref = ref_job.result()

@@ -33,7 +33,7 @@ def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
     write_spiceinit(folder)
 
-    with concurrent.futures.ThreadPoolExecutor(3) as pool:
+    with concurrent.futures.ThreadPoolExecutor(2) as pool:
         ref_job = pool.submit(reference, folder)
         jobs = {clock: pool.submit(held, folder, clock) for clock in CLOCKS}
         ref = ref_job.result()
@@ -46,15 +46,16 @@ def main():
         fc_q = rec.column("v(xbias.xbg.fc_q)")
         fc_on = crossing(t, fc_q, vdd / 2, True, T_ENABLE)
         fc_off = crossing(t, fc_q, vdd / 2, False, fc_on or T_ENABLE)
-        # the copies and their rails switch off on fc_d, after the filter switches open on fc_q
+        # fc_q is the fast-charge request inside the bias generator, as fast_charge is outside it;
+        # the filter switches open on it and the copies switch off on fc_d after the release chain
         copies_off = crossing(t, rec.column("v(xbias.xbg.fc_d)"), vdd / 2, False, fc_off or T_ENABLE)
         if fc_on is None or fc_off is None or copies_off is None:
             raise RuntimeError(f"clock {clock}: fast charge never started or never ended")
         late = t >= t[-1] - AVERAGE
         current = -np.trapezoid(rec.column("i(vvcc)")[late], t[late]) / (t[late][-1] - t[late][0]) * 1e6
-        print(f"switch_release_ns_clock_{clock} = {(fc_off - T_ENABLE) * 1e9:.6g}")
-        print(f"charge_end_ns = {(copies_off - T_ENABLE) * 1e9:.6g}")
-        print(f"charge_end_ns_clock_{clock} = {(copies_off - T_ENABLE) * 1e9:.6g}")
+        print(f"charge_end_ns = {(fc_off - T_ENABLE) * 1e9:.6g}")
+        print(f"charge_end_ns_clock_{clock} = {(fc_off - T_ENABLE) * 1e9:.6g}")
+        print(f"copies_off_ns_clock_{clock} = {(copies_off - T_ENABLE) * 1e9:.6g}")
         print(f"vcc_ua_clock_{clock} = {current:.6g}")
         print(f"excess_ua = {current - ref_ua:.6g}")
         print(f"excess_ua_clock_{clock} = {current - ref_ua:.6g}")
