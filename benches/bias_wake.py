@@ -95,7 +95,7 @@ def reference(folder, name="reference"):
             *[f"rbypass{i} {filt} {tap} 3k" for i, (filt, tap) in enumerate(BYPASS.items())]]
     probes = ["i(vvcc)", "i(vvddd)", *[f"v({node})" for node in CHARGED.values()]]
     deck = write_deck(folder, name, body, probes, 0,
-                      control=[f"save {' '.join(probes)}", f"tran 1p {REF_STOP:.6g} 0 20p uic",
+                      control=[f"save {' '.join(probes)}", f"tran 1p {REF_STOP:.6g} 0 20p",
                                "set wr_singlescale", "set wr_vecnames", f"wrdata {name}.txt {' '.join(probes)}"])
     run(folder, deck, f"{name}.txt")
     record = read_wrdata(folder / f"{name}.txt")
