@@ -71,9 +71,10 @@ def write_deck(folder, name, body, probes, stop, params="", control=(), step=STE
 # ALWAYS-ON REFERENCE
 # The enabled operating point of these blocks alone does not solve (every gmin and source step
 # fails, and seeded with a woken run's state it still fails at fast). The reference is instead a
-# transient of the always-on blocks from that state, with each megohm filter bypassed by
-# 3 kohm: its resistor carries no DC current, so the bypass moves the settled value by the
-# leakage of the filter's switches times 3 kohm (microvolts) and settles it within the run.
+# transient of the always-on blocks set by .ic to that state, so that its first operating point
+# only has to place the devices' inner nodes, with each megohm filter bypassed by 3 kohm: its
+# resistor carries no DC current, so the bypass moves the settled value by the leakage of the
+# filter's switches times 3 kohm (microvolts) and settles it within the run.
 TOP_NODES = ("vcc", "vcc_b", "iref", "iref_ok", "vb_ce", "vb_cas", "vb_cb", "vtune", "vb_buf", "vb_bcas",
              "ctr", "bcas")
 BYPASS = {"xbias.xbg.gf_cas": "xbias.xbg.g_cas", "xbias.gf_cb": "xbias.xbg.g_cb", "xbias.xbg.gf_bc": "xbias.xbg.g_bc"}
