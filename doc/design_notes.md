@@ -556,10 +556,13 @@ filter errors need the always-on run and were not measured.
 
 Both benches run the bias generator, the Vtune DAC and pd_switch with the sequencer in
 co-simulation (`benches/bias_wake.sp`, `benches/bias_wake.py`), drive off and no RF stages.
-Their always-on reference is an operating point seeded from a 25 ns woken run, since it does
-not solve from scratch. A run with iref on the enable edge takes 2 ps steps: at 5 ps the
-solver stepped back across the sequencer's enable event, which d_cosim cannot follow ("time
-reversal").
+Their always-on reference does not solve as an operating point, not even seeded by node sets
+from a woken run (it failed so at fast). It is a 40 ns transient of the always-on blocks
+started by `.ic` from the state at the end of a 25 ns woken run, with each megohm filter
+bypassed by 3 kohm so that it settles within the run; with every node held, the transient's
+first operating point only places the devices' inner nodes, and it solves at every corner. A
+run with iref on the enable edge takes 2 ps steps: at 5 ps the solver stepped back across the
+sequencer's enable event, which d_cosim cannot follow ("time reversal").
 
 - **late_iref** (iref 15, 30 and 100 ns after enable, and once on the enable edge for
   comparison): the flag rises 1.85 ns after iref, ready 20.11 ns after iref, and fast charge
@@ -574,3 +577,20 @@ reversal").
   more than the always-on run. We set the rows at 30 ns, about 2.5 times the count's 12.5 ns,
   and 50 uA, a thirtieth of the bias generator's 1.5 mA budget, which the copies' 6 mA would
   exceed at once.
+
+### Supply order at every corner
+
+`signoff sim signoff/korwa.toml supply_order` (runs `build/signoff/supply_order_CORNER`):
+
+| Corner | ivddd_absent_ua (worst case) | vce_max_v | Held by | CPU |
+|---|---|---|---|---|
+| typical | not run: vcc_first_latched_on found no operating point (core Q3) | | | 34 s |
+| slow | 0.288 | 2.244 (vddd_drop) | Vtune DAC sink xq_b2 | 53 s |
+| slow_hot | 0.502 | 2.215 (vddd_drop) | Vtune DAC sink xq_b2 | 44 s |
+| fast | 1.033 | 2.582 (vddd_drop) | Vtune DAC sink xq_b2 | 44 s |
+
+The current row is met wherever the bench ran. The VCE row misses in the vddd_drop case at
+every corner that ran: before vddd falls the macro is biased, and the Vtune DAC's sinks hold
+vtune (2.2 to 2.7 V) across collector and emitter, as they do in every biased state. The
+supply order adds nothing to it; the row as written judges a normal biased state. The other
+cases hold at most 0.51 V (a fast-charge copy's sink while the sense comes up).
