@@ -69,39 +69,48 @@ def write_deck(folder, name, body, probes, stop, params="", control=(), step=STE
 
 
 # ALWAYS-ON REFERENCE
-# The enabled operating point of these blocks alone does not solve (every gmin and source step
-# fails, and seeded with a woken run's state it still fails at fast). The reference is instead a
-# transient of the always-on blocks set by .ic to that state, so that its first operating point
-# only has to place the devices' inner nodes, with each megohm filter bypassed by 3 kohm: its
-# resistor carries no DC current, so the bypass moves the settled value by the leakage of the
-# filter's switches times 3 kohm (microvolts) and settles it within the run.
+# The enabled operating point of these blocks alone does not solve from scratch, and seeded
+# with node sets from a woken run it still failed at fast. A transient of the always-on blocks
+# started by .ic from that state, with each megohm filter bypassed by 3 kohm, settles within
+# 40 ns, but it reads the replica's tap: the true filter node sits above it by the switches'
+# leakage across the filter resistor (2.3 mV on gf_cas at typical). Its end state seeds the
+# operating point without the bypasses, which then solves.
 TOP_NODES = ("vcc", "vcc_b", "iref", "iref_ok", "vb_ce", "vb_cas", "vb_cb", "vtune", "vb_buf", "vb_bcas",
              "ctr", "bcas")
 BYPASS = {"xbias.xbg.gf_cas": "xbias.xbg.g_cas", "xbias.gf_cb": "xbias.xbg.g_cb", "xbias.xbg.gf_bc": "xbias.xbg.g_bc"}
 REF_STOP = 40e-9
 
 
+def kept(nodes):
+    return {node: value for node, value in nodes.items() if node.startswith(("xbias.", "xdecap.")) or node in TOP_NODES}
+
+
 def reference(folder, name="reference"):
-    """Supply currents (A) and filter voltages of the always-on blocks, settled."""
+    """Supply currents (A) and filter voltages of the always-on operating point."""
     folder = Path(folder)
     body = [iref_source(T_ENABLE), *sequencer("running")]
     seed = write_deck(folder, f"{name}_seed", body, [], 0,
                       control=["save all", f"tran 1p 25n 24.9n {FINE_STEP}", "set filetype=binary", f"write {name}_seed.raw"])
     run(folder, seed, f"{name}_seed.raw")
-    nodes = last_point(folder / f"{name}_seed.raw")
-    state = [f"v({node})={value:.6g}" for node, value in nodes.items()
-             if node.startswith(("xbias.", "xdecap.")) or node in TOP_NODES]
-    body = ["iiref vcc iref dc 50u", *inline(ROOT / "benches/include/always_on.inc", ROOT),
-            *[f".ic {item}" for item in state],
-            *[f"rbypass{i} {filt} {tap} 3k" for i, (filt, tap) in enumerate(BYPASS.items())]]
+    always_on = ["iiref vcc iref dc 50u", *inline(ROOT / "benches/include/always_on.inc", ROOT)]
+    held = write_deck(folder, f"{name}_held", [
+        *always_on,
+        *[f".ic v({node})={value:.6g}" for node, value in kept(last_point(folder / f"{name}_seed.raw")).items()],
+        *[f"rbypass{i} {filt} {tap} 3k" for i, (filt, tap) in enumerate(BYPASS.items())],
+    ], [], 0, control=["save all", f"tran 1p {REF_STOP:.6g} {REF_STOP - 0.1e-9:.6g} 20p",
+                       "set filetype=binary", f"write {name}_held.raw"])
+    run(folder, held, f"{name}_held.raw")
+    nodeset = [f".nodeset v({node})={value:.6g}" for node, value in kept(last_point(folder / f"{name}_held.raw")).items()]
     probes = ["i(vvcc)", "i(vvddd)", *[f"v({node})" for node in CHARGED.values()]]
-    deck = write_deck(folder, name, body, probes, 0,
-                      control=[f"save {' '.join(probes)}", f"tran 1p {REF_STOP:.6g} 0 20p",
-                               "set wr_singlescale", "set wr_vecnames", f"wrdata {name}.txt {' '.join(probes)}"])
-    run(folder, deck, f"{name}.txt")
-    record = read_wrdata(folder / f"{name}.txt")
-    late = record.time >= REF_STOP - 5e-9
-    return {probe: float(np.mean(record.column(probe)[late])) for probe in probes}
+    deck = write_deck(folder, name, [*always_on, *nodeset], probes, 0, control=["op", f"print {' '.join(probes)}"])
+    log = run(folder, deck)
+    values = {}
+    for probe in probes:
+        found = re.search(rf"^{re.escape(probe)} = (\S+)", log, flags=re.M)
+        if not found:
+            raise RuntimeError(f"{name}: no {probe} in the operating point")
+        values[probe] = float(found.group(1))
+    return values
 
 
 def last_point(path):

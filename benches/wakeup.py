@@ -2,7 +2,6 @@
 """Wake-up bench: an always-on reference and two enable phases, each in its own ngspice run."""
 import concurrent.futures
 import os
-import re
 import sys
 from pathlib import Path
 
@@ -11,7 +10,6 @@ import numpy as np
 ROOT = Path.cwd()
 sys.path.insert(0, str(ROOT))
 from measure import MeasurementError, read_wrdata, settle_time, settled_point, sliding_fourth, wrap_degrees  # noqa: E402
-from benches.bias_wake import last_point  # noqa: E402
 from tools.ngspice import inline, run, write_spiceinit  # noqa: E402
 
 F_IN = 19.625e9
@@ -42,12 +40,9 @@ def probes(always_on=True):
     return SAVED + nodes
 
 
-def write_deck(folder, name, always_on, clk_delay, t_stop, state=None):
+def write_deck(folder, name, always_on, clk_delay, t_stop):
     body = inline(ROOT / "benches/wakeup.sp", ROOT)[1:]
     extra = inline(ROOT / "benches/include" / ("always_on.inc" if always_on else "wake_sequencer.inc"), ROOT)
-    if state is not None:
-        extra += [f".ic v({node})={value:.6g}" for node, value in state.items()]
-        extra += [f"rbypass_{tap} xdut.xbias.{node} xdut.xbias.xbg.{tap} 1k" for node, tap in BYPASS.items()]
     lines = [
         f"Korwa wake-up, {name}",
         f".include {os.environ['SIGNOFF_HEADER']}",
@@ -74,47 +69,6 @@ def write_deck(folder, name, always_on, clk_delay, t_stop, state=None):
     return deck
 
 
-# ALWAYS-ON SEED
-# The macro's enabled operating point does not solve from scratch since the reference sense and
-# the vddd sense were added. The always-on run therefore starts from the state at the end of a
-# woken run with the drive off, held by .ic for its first operating point, and each megohm
-# filter is bypassed by 1 kohm so that it settles within the record; the filter resistor
-# carries no DC current, so the bypass moves no settled value beyond the switches' leakage
-# times 1 kohm.
-BYPASS = {"xbg.gf_cas": "g_cas", "gf_cb": "g_cb", "xbg.gf_bc": "g_bc"}
-SEED_STOP = 25e-9
-
-
-def seed_state(folder):
-    body = inline(ROOT / "benches/wakeup.sp", ROOT)[1:]
-    body = [re.sub(r"^vin src 0 .*$", "vin src 0 dc 0", line) for line in body]
-    extra = inline(ROOT / "benches/include/wake_sequencer.inc", ROOT)
-    lines = [
-        "Korwa wake-up, seed of the always-on run",
-        f".include {os.environ['SIGNOFF_HEADER']}",
-        f".include {os.environ['SIGNOFF_NETLIST']}",
-        *body,
-        *extra,
-        ".option rshunt=1e12",
-        f".param always_on=0 clk_delay={PHASES['before_edge']:.6g}",
-        ".control",
-        "set num_threads=1",
-        "set xtrtol=7",
-        "save all",
-        f"tran 1p {SEED_STOP:.6g} {SEED_STOP - 0.1e-9:.6g} 2p",
-        "set filetype=binary",
-        "write seed.raw",
-        ".endc",
-        ".end",
-    ]
-    deck = folder / "seed.sp"
-    deck.write_text("\n".join(lines) + "\n")
-    run(folder, deck, "seed.raw")
-    nodes = last_point(folder / "seed.raw")
-    top = {"vcc", "iref", "iref_ok", "rf_in", "rf_out", "bias_en", "fast_charge"}
-    return {node: value for node, value in nodes.items() if node.startswith("xdut.") or node in top}
-
-
 def simulate(folder, deck):
     run(folder, deck, f"{deck.stem}.txt")
     return folder / f"{deck.stem}.txt"
@@ -134,13 +88,11 @@ def main():
     vddd = float(os.environ["SIGNOFF_VDDD"])
     write_spiceinit(folder)
 
-    decks = {name: write_deck(folder, name, False, delay, WAKE_STOP) for name, delay in PHASES.items()}
-    with concurrent.futures.ThreadPoolExecutor(len(decks) + 1) as pool:
-        jobs = {name: pool.submit(simulate, folder, deck) for name, deck in decks.items()}
-        state = seed_state(folder)
-        reference = write_deck(folder, "reference", True, 0.4e-9, REF_STOP, state)
-        jobs["reference"] = pool.submit(simulate, folder, reference)
-        records = {name: job.result() for name, job in jobs.items()}
+    decks = {"reference": write_deck(folder, "reference", True, 0.4e-9, REF_STOP)}
+    for name, delay in PHASES.items():
+        decks[name] = write_deck(folder, name, False, delay, WAKE_STOP)
+    with concurrent.futures.ThreadPoolExecutor(len(decks)) as pool:
+        records = dict(zip(decks, pool.map(lambda d: simulate(folder, d), decks.values())))
 
     # REFERENCE WINDOW
     ref = read_wrdata(records["reference"])
