@@ -73,8 +73,8 @@ def write_deck(folder, name, body, probes, stop, params="", control=(), step=STE
 # with node sets from a woken run it still failed at fast. A transient of the always-on blocks
 # started by .ic from that state, with each megohm filter bypassed by 3 kohm, settles within
 # 40 ns, but it reads the replica's tap: the true filter node sits above it by the switches'
-# leakage across the filter resistor (2.3 mV on gf_cas at typical). Its end state seeds the
-# operating point without the bypasses, which then solves.
+# leakage across the filter resistor (2.3 mV on gf_cas at typical). Its end state, every node
+# but the filters', then holds a short run without the bypasses.
 TOP_NODES = ("vcc", "vcc_b", "iref", "iref_ok", "vb_ce", "vb_cas", "vb_cb", "vtune", "vb_buf", "vb_bcas",
              "ctr", "bcas")
 BYPASS = {"xbias.xbg.gf_cas": "xbias.xbg.g_cas", "xbias.gf_cb": "xbias.xbg.g_cb", "xbias.xbg.gf_bc": "xbias.xbg.g_bc"}
@@ -100,21 +100,26 @@ def reference(folder, name="reference"):
     ], [], 0, control=["save all", f"tran 1p {REF_STOP:.6g} {REF_STOP - 0.1e-9:.6g} 20p",
                        "set filetype=binary", f"write {name}_held.raw"])
     run(folder, held, f"{name}_held.raw")
-    nodeset = [f".nodeset v({node})={value:.6g}" for node, value in kept(last_point(folder / f"{name}_held.raw")).items()]
+    # The operating point of a short run, every node held by .ic but the filters, solves the
+    # filter nodes alone against their own leakage.
+    free = ("gf_cas", "gf_cb", "gf_bc", "xr_f_cas", "xr_f_cb", "xr_f_bc", "xc_f_cas", "xc_f_cb", "xc_f_bc")
+    state = {node: value for node, value in kept(last_point(folder / f"{name}_held.raw")).items()
+             if not any(part in node.split(".") or node.split(".")[-2:-1] == [part] for part in free)}
     probes = ["i(vvcc)", "i(vvddd)", *[f"v({node})" for node in CHARGED.values()]]
-    deck = write_deck(folder, name, [*always_on, *nodeset], probes, 0, control=["op", f"print {' '.join(probes)}"])
-    log = run(folder, deck)
-    values = {}
-    for probe in probes:
-        found = re.search(rf"^{re.escape(probe)} = (\S+)", log, flags=re.M)
-        if not found:
-            raise RuntimeError(f"{name}: no {probe} in the operating point")
-        values[probe] = float(found.group(1))
+    deck = write_deck(folder, name, [*always_on, *[f".ic v({node})={value:.6g}" for node, value in state.items()]],
+                      probes, 0, control=[f"save {' '.join(probes)}", "tran 1p 2p 0 1p",
+                                          "set wr_singlescale", "set wr_vecnames", f"wrdata {name}.txt {' '.join(probes)}"])
+    run(folder, deck, f"{name}.txt")
+    record = read_wrdata(folder / f"{name}.txt")
+    values = {probe: float(record.column(probe)[0]) for probe in probes}
+    # the .ic clamps carry current in that operating point, so the supplies are read from the held run
+    currents = last_point(folder / f"{name}_held.raw", kind="current")
+    values.update({probe: currents[probe] for probe in ("i(vvcc)", "i(vvddd)")})
     return values
 
 
-def last_point(path):
-    """Node voltages at the last time point of a binary ngspice raw file."""
+def last_point(path, kind="voltage"):
+    """Node voltages (or branch currents) at the last time point of a binary ngspice raw file."""
     data = Path(path).read_bytes()
     start = data.index(b"Binary:\n") + len(b"Binary:\n")
     header = data[:start].decode(errors="replace").splitlines()
@@ -126,8 +131,11 @@ def last_point(path):
         words = line.split()
         names.append((words[1], words[2]))
     values = struct.unpack_from(f"<{count}d", data, start + (points - 1) * count * 8)
+    if kind == "current":
+        return {f"i({name[:-len('#branch')]})" if name.endswith("#branch") else name: value
+                for (name, found), value in zip(names, values) if found == "current"}
     return {name[2:-1] if name.startswith("v(") else name: value
-            for (name, kind), value in zip(names, values) if kind == "voltage" and "#" not in name}
+            for (name, found), value in zip(names, values) if found == "voltage" and "#" not in name}
 
 
 def crossing(time, values, level, rising, after=0.0):
