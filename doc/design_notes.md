@@ -557,26 +557,35 @@ filter errors need the always-on run and were not measured.
 Both benches run the bias generator, the Vtune DAC and pd_switch with the sequencer in
 co-simulation (`benches/bias_wake.sp`, `benches/bias_wake.py`), drive off and no RF stages.
 Their always-on reference does not solve as an operating point, not even seeded by node sets
-from a woken run (it failed so at fast). It is a 40 ns transient of the always-on blocks
-started by `.ic` from the state at the end of a 25 ns woken run, with each megohm filter
-bypassed by 3 kohm so that it settles within the run; with every node held, the transient's
-first operating point only places the devices' inner nodes, and it solves at every corner. A
+from a woken run (it failed so at fast, and again seeded with a settled state). It takes three
+short runs. A 25 ns woken run gives a state; a 40 ns transient of the always-on blocks started
+by `.ic` from it, each megohm filter bypassed by 3 kohm, settles; its first operating point
+only has to place the devices' inner nodes, since every node is held, and it solves at every
+corner. That transient reads each filter at its replica's tap, while the true node sits off it
+by the switches' leakage across the 4 Mohm resistor (gf_cas 2.3 mV above at typical), so a last
+run holds every node but the filters' at the settled state and solves the filter nodes alone
+in its first operating point. The supply currents are read at the end of the bypassed run. A
 run with iref on the enable edge takes 2 ps steps: at 5 ps the solver stepped back across the
 sequencer's enable event, which d_cosim cannot follow ("time reversal").
 
 - **late_iref** (iref 15, 30 and 100 ns after enable, and once on the enable edge for
-  comparison): the flag rises 1.85 ns after iref, ready 20.11 ns after iref, and fast charge
-  ends 10.13 ns after iref, exactly as for iref on the enable edge. At ready gf_cas is still
-  5.0 to 5.1 mV from its always-on value (5.26 mV with iref on time), gf_cb 1.6 to 1.7 mV and
-  gf_bc 0.5 mV, and gf_cas is still outside 3 mV at the end of the record, so
-  `ready_margin_filter_ns` reads the record's tail (-6.89 ns) and misses its row at typical.
-  The late reference adds nothing here: the same error follows a wake-up with iref on time, as
-  the wake-up bench's filter_charge_error row already shows for the whole macro.
-- **stopped_clock** (clock held low, and held high, from before enable): ready stays at 0 V,
-  fast charge ends by the timer 19.17 ns after enable at typical, and VCC then draws 0.96 uA
-  more than the always-on run. We set the rows at 30 ns, about 2.5 times the count's 12.5 ns,
-  and 50 uA, a thirtieth of the bias generator's 1.5 mA budget, which the copies' 6 mA would
-  exceed at once.
+  comparison, `signoff sim signoff/korwa.toml late_iref --corner CORNER`, runs
+  `build/signoff/late_iref_CORNER`). At every corner the flag rises about 1.7 to 2.0 ns after
+  iref, ready 20.1 ns after iref and fast charge ends 10.1 ns after iref, exactly as with iref on
+  the enable edge. At ready gf_cas is still 3.1 to 4.8 mV from its always-on value, and gf_cb up
+  to 4.9 mV at fast, about what follows a wake-up with iref on time (3.4 mV on gf_cas at
+  typical), and gf_cas is still outside 3 mV at the end of the record. So
+  `ready_margin_filter_ns` reads the record's tail (about -6.9 ns) and misses its row at every
+  corner. The late reference adds nothing: the same error follows a wake-up with iref on time,
+  as the wake-up bench's filter_charge_error row already shows for the whole macro.
+- **stopped_clock** (clock held low, and held high, from before enable, runs
+  `build/signoff/stopped_clock_CORNER`): ready stays at 0 V and fast charge ends by the timer.
+  The release chain then switches the copies off 5 to 7 ns later. We set the rows at 30 ns,
+  about 2.5 times the count's 12.5 ns, and 50 uA of excess VCC current, a thirtieth of the bias
+  generator's 1.5 mA budget, which the copies' 4 to 6 mA would exceed at once. Held low and held
+  high give the same figures, since the gated clock has no edge either way.
+
+TABLES_HERE
 
 ### Supply order at every corner
 
