@@ -572,12 +572,13 @@ sequencer's enable event, which d_cosim cannot follow ("time reversal").
   comparison, `signoff sim signoff/korwa.toml late_iref --corner CORNER`, runs
   `build/signoff/late_iref_CORNER`). At every corner the flag rises about 1.7 to 2.0 ns after
   iref, ready 20.1 ns after iref and fast charge ends 10.1 ns after iref, exactly as with iref on
-  the enable edge. At ready gf_cas is still 3.1 to 4.8 mV from its always-on value, and gf_cb up
-  to 4.9 mV at fast, about what follows a wake-up with iref on time (3.4 mV on gf_cas at
-  typical), and gf_cas is still outside 3 mV at the end of the record. So
-  `ready_margin_filter_ns` reads the record's tail (about -6.9 ns) and misses its row at every
-  corner. The late reference adds nothing: the same error follows a wake-up with iref on time,
-  as the wake-up bench's filter_charge_error row already shows for the whole macro.
+  the enable edge. At ready gf_cas is still 3.1 to 4.5 mV from its always-on value at typical,
+  slow_hot and fast, and gf_cb up to 4.9 mV at fast, about what follows a wake-up with iref on
+  time, and a node is still outside 3 mV at the end of the record. There
+  `ready_margin_filter_ns` reads the record's tail (about -6.9 ns) and misses its row; at slow
+  every node is within 2.9 mV and the margin is 5.46 ns. The late reference adds nothing: the
+  same error follows a wake-up with iref on time, as the wake-up bench's filter_charge_error
+  row already shows for the whole macro.
 - **stopped_clock** (clock held low, and held high, from before enable, runs
   `build/signoff/stopped_clock_CORNER`): ready stays at 0 V and fast charge ends by the timer.
   The release chain then switches the copies off 5 to 7 ns later. We set the rows at 30 ns,
@@ -585,7 +586,19 @@ sequencer's enable event, which d_cosim cannot follow ("time reversal").
   generator's 1.5 mA budget, which the copies' 4 to 6 mA would exceed at once. Held low and held
   high give the same figures, since the gated clock has no edge either way.
 
-TABLES_HERE
+| Corner | flag after iref (ns) | ready after iref (ns) | gf_cas / gf_cb / gf_bc off at ready, late 15/30/100 (mV) | on time (mV) | ready_margin_filter_ns | CPU |
+|---|---|---|---|---|---|---|
+| typical | 1.85 | 20.11 | 3.27/1.39/0.37 ; 3.24/1.37/0.36 ; 3.10/1.29/0.34 | 3.38/0.78/0.41 | -6.89 | 215 s |
+| slow | 1.96 | 20.14 | 2.83/0.83/0.47 ; 2.81/0.82/0.47 ; 2.70/0.77/0.46 | 2.95/0.26/0.53 | 5.46 | 223 s |
+| slow_hot | 1.97 | 20.14 | 3.87/3.16/2.83 ; 3.80/3.12/2.80 ; 3.49/2.94/2.71 | 4.14/0.09/2.91 | -6.86 | 226 s |
+| fast | 1.71 | 20.10 | 4.50/4.90/0.12 ; 4.43/4.84/0.10 ; 4.17/4.61/0.04 | 4.31/3.91/0.07 | -6.90 | 230 s |
+
+| Corner | charge_end_ns (fc_q) | copies off (ns) | VCC after (uA) | always-on (uA) | excess_ua | ready_max_v | CPU |
+|---|---|---|---|---|---|---|---|
+| typical | 19.17 | 24.69 | 2343.8 | 2343.8 | -0.01 | 5.9e-08 | 169 s |
+| slow | 19.38 | 25.66 | 2169.3 | 2165.8 | 3.52 | 1.2e-09 | 168 s |
+| slow_hot | 21.77 | 29.02 | 2210.5 | 2208.6 | 1.95 | 6.5e-07 | 179 s |
+| fast | 17.87 | 22.90 | 2553.3 | 2557.1 | -3.74 | 1.7e-05 | 192 s |
 
 ### Supply order at every corner
 
@@ -603,3 +616,12 @@ every corner that ran: before vddd falls the macro is biased, and the Vtune DAC'
 vtune (2.2 to 2.7 V) across collector and emitter, as they do in every biased state. The
 supply order adds nothing to it; the row as written judges a normal biased state. The other
 cases hold at most 0.51 V (a fast-charge copy's sink while the sense comes up).
+
+### CPU time of the new benches
+
+Per corner, from /usr/bin/time around `signoff sim` (user time, the machine shared with two
+other sessions): late_iref 215 to 230 s, stopped_clock 168 to 192 s, supply_order 34 to 53 s.
+late_iref is over the 3 CPU-min aim. Its run with iref on time (about 50 s) is a comparison
+only and can go, and the clock-held-high run of stopped_clock repeats the held-low one and
+could go as well, which would bring both near 2.5 CPU-min. The wake-up bench's T_ENABLE and
+record length were left as they were, since the bench cannot run its reference now.
