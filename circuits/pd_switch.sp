@@ -3,14 +3,15 @@
 
 * VDDD SENSE
 * With vddd below its working range both inputs of each latch are off and the latch falls
-* either way, so force_v holds the macro in power-down whatever the latches hold. The input
-* and its hold device are a copy of a latch side at a lower ratio, so the sense lets go
-* above the vddd that sets the latches, at every corner.
-xm_sense_in vddd_low vddd gnd gnd sg13_hv_nmos w=3u l=0.45u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
-xm_sense_hold vddd_low vddd_ok vcc vcc sg13_hv_pmos w=0.4u l=0.45u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u
+* either way, so force_v holds the macro in power-down whatever the latches hold. The sense
+* is a plain ratioed inverter without feedback, so it has one operating point at every vddd:
+* the latch copy that held itself through vddd_ok let go only 0.1 V below 1.08 V and stopped
+* the macro's operating point. The long input sets the release between the vddd that writes
+* the latches and 1.08 V at every corner.
+xm_sense_in vddd_low vddd gnd gnd sg13_hv_nmos w=0.3u l=20u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 * the only current with vddd present; its gate on vddd cuts it to a quarter there
 xm_sense_leak vddd_low vddd vcc vcc sg13_hv_pmos w=0.3u l=100u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-* While VCC comes up alone the hold device must win its race with vddd_ok's pull-up: the
+* While VCC comes up alone vddd_low must follow it ahead of vddd_ok's pull-up: the
 * capacitors and the weak pull-up settle it for ramps of 5 ns to 1 us. With a 1 um pull-up
 * and no capacitor on vddd_ok the sense came up released after a 50 ns ramp and flipped
 * only 220 ns later, with Q7 conducting at 1.8 V meanwhile.
