@@ -16,7 +16,7 @@ xm_sense_leak vddd_low vddd vcc vcc sg13_hv_pmos w=0.3u l=100u ng=1 as=0.102p ad
 * and no capacitor on vddd_ok the sense came up released after a 50 ns ramp and flipped
 * only 220 ns later, with Q7 conducting at 1.8 V meanwhile.
 xc_sense vddd_low vcc cap_cmim w=4u l=4u
-xm_ok_p vddd_ok vddd_low vcc vcc sg13_hv_pmos w=0.3u l=2u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xm_ok_p vddd_ok vddd_low vcc vcc sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xm_ok_n vddd_ok vddd_low gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xc_ok vddd_ok gnd cap_cmim w=4u l=4u
 xm_force_p force_v vddd_ok vcc vcc sg13_hv_pmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
