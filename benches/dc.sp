@@ -18,6 +18,9 @@ xdut rf_in rf_out vcc vddd 0 iref bias_en fast_charge trim0 trim1 trim2 trim3 tr
 xload_iref_ok iref_ok_in iref_ok vddd 0 sg13g2_buf_4
 rload rf_out 0 50
 rtimer_hold vcc xdut.xbias.xbg.tm_c 1e12
+* A NaN in the first Newton pass from zero stays in the devices' states and defeats every
+* later stepping, so the operating point starts with gmin stepping.
+.option noopiter
 
 .control
 set num_threads=1

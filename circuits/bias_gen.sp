@@ -27,13 +27,13 @@ Cw_nb_fc nb_fc gnd 20f
 
 * REFERENCE SENSE
 * A two-unit sink on the rail against a resistor from vcc: the first stage's PMOS turns on once
-* the sink carries about two thirds of its 50 uA, against a weak pull-down that costs about 10 uA
-* while enabled and nothing in power-down. The cascode's gate on the iref pin holds the sink's
-* VCE near 0.7 V, so no npn here sees more than 1.5 V while it conducts.
-xq_ok c_ok nbias e_ok gnd npn13G2 Nx=2
+* the sink carries about half its 50 uA, against a weak pull-down that costs about 10 uA while
+* enabled and nothing in power-down. The load drops 1.6 to 1.8 V at 50 uA, so the sink's VCE
+* stays between 0.57 and 1.19 V over the corners. An NMOS cascode from the iref pin had left
+* the sink saturated at typical and fast.
+xq_ok s_ok nbias e_ok gnd npn13G2 Nx=2
 xr_ok e_ok gnd gnd rppd w=2u l=15.3u b=0
-xm_ok_cas s_ok iref c_ok gnd sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xr_ok_load vcc s_ok gnd rppd w=0.5u l=58u b=0
+xr_ok_load vcc s_ok gnd rppd w=0.5u l=70u b=0
 xm_ok_a_p ok_a s_ok vcc vcc sg13_hv_pmos w=8u l=0.45u ng=2 as=2.7p ad=1.5p ps=17u pd=9u
 xm_ok_a_n ok_a vcc gnd gnd sg13_hv_nmos w=0.5u l=12u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xm_nok_p nok_v ok_a vcc vcc sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
