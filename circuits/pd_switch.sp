@@ -11,11 +11,11 @@
 xm_sense_in vddd_low vddd gnd gnd sg13_hv_nmos w=0.3u l=20u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 * the only current with vddd present; its gate on vddd cuts it to a quarter there
 xm_sense_leak vddd_low vddd vcc vcc sg13_hv_pmos w=0.3u l=100u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-* While VCC comes up alone vddd_low must follow it ahead of vddd_ok's pull-up: the
-* capacitors and the weak pull-up settle it for ramps of 5 ns to 1 us. With a 1 um pull-up
-* and no capacitor on vddd_ok the sense came up released after a 50 ns ramp and flipped
-* only 220 ns later, with Q7 conducting at 1.8 V meanwhile.
-xc_sense vddd_low vcc cap_cmim w=4u l=4u
+* While VCC comes up alone vddd_low must follow it ahead of vddd_ok's pull-up, and without
+* the old hold loop only the capacitor to vcc keeps it there. With 4 x 4 um vddd_low lagged
+* VCC by 0.6 V at the end of a 50 ns ramp at fast, vddd_ok rose and the macro stayed released;
+* with 8 x 8 um vddd_ok stays below 0.09 V for ramps of 50 ns and 1 us at every corner.
+xc_sense vddd_low vcc cap_cmim w=8u l=8u
 xm_ok_p vddd_ok vddd_low vcc vcc sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xm_ok_n vddd_ok vddd_low gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xc_ok vddd_ok gnd cap_cmim w=4u l=4u
