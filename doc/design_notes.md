@@ -625,3 +625,74 @@ late_iref is over the 3 CPU-min aim. Its run with iref on time (about 50 s) is a
 only and can go, and the clock-held-high run of stopped_clock repeats the held-low one and
 could go as well, which would bring both near 2.5 CPU-min. The wake-up bench's T_ENABLE and
 record length were left as they were, since the bench cannot run its reference now.
+
+### Operating point: cause and fix
+
+We took the operating point apart block by block, each on its own at one corner, and then
+returned to the dc bench. There were three causes.
+
+- **The vddd sense was bistable.** Alone, with VCC fixed and vddd swept both ways, the latch
+  copy let go at 0.96, 0.98, 0.965 and 0.925 V going up (typical, slow, slow_hot, fast). Going
+  down it only came back at 0.525, 0.64, 0.47 and 0.36 V. It had one state at 1.08 V, but only
+  0.1 V from its fold at slow, and two states across most of the range. A single level-shifter
+  latch, starting in the wrong state with its input on vddd, is written from 0.788, 0.884,
+  0.764 and 0.631 V of vddd. The sense is now a plain ratioed inverter with no feedback: a
+  0.3/20 um input against the old 0.3/100 um leak. It lets go at 0.945, 0.995, 0.845 and
+  0.86 V and comes back at the same vddd within the 5 mV sweep step. That leaves at least
+  80 mV below 1.08 V and at least 80 mV above the latch at every corner. Its VCC current is
+  0.068 uA at 1.08 V and 0.048 uA at 1.32 V (fast).
+- **vddd_ok lost to the stepping's shunts.** Dynamic gmin stepping starts with a large
+  conductance from every node to ground. The 0.3/2 um pull-up on vddd_ok lost to it until late
+  in the ladder, so the sense read "held" while the 4 and 8 um buffers had already recovered.
+  The whole macro then had to switch from power-down to biased in one step, and that step
+  failed. On a copy of the supply-order change alone (before the reference sense), with the new
+  sense, the dc bench solved both operating points at typical but still failed slow_hot. With
+  vddd_ok's pull-up at 1/0.45 um (or 2/0.45 um) slow_hot solved, with the same figures as
+  main. On this branch the same change solved typical and fast (fast: headroom 0.31558 V, VCE
+  max 1.3031 V, idle 10.486 mA). slow_hot still failed.
+- **A NaN in the first Newton pass.** The remaining failures at slow_hot (and at fast after
+  the next change) print "the temperature limiting function received NaN" before gmin stepping
+  starts. We ran the fast deck of the dc bench with a plain `op`: it failed after 50 CPU-s. The
+  same deck with `.option noopiter`, which skips the first Newton pass from zero and starts
+  with gmin stepping, solved in 1.5 CPU-s with the figures of the other runs. A NaN from that
+  pass stays in the devices' states, so gmin stepping, source stepping and the transient
+  operating point all fail after it. Whether the first pass meets a NaN changes from one
+  netlist edit to the next, which is why removing parts seemed to act without a pattern. The
+  dc bench now sets `noopiter`. This skips one start and hides no second state, since the
+  sense no longer has one.
+
+The reference sense's cascode left its npn saturated. On the bias blocks alone the cascode's
+source sat at 0.36 V at fast and 0.53 V at typical, so the two-unit sink ran at 0.26 and
+0.43 V VCE. With the cascode removed and the load raised from 30 to 36 kohm, the sink's VCE is
+1.19, 0.96, 0.66 and 0.57 V (fast, typical, slow, slow_hot). The bias blocks' enabled
+operating point now solves at all four corners. The flag also rises sooner: on the bias blocks
+alone, with enable and iref at 1 ns, ok_v crosses 1.35 V 1.60 ns after them at typical (1.68 ns
+with the cascode), 1.41 ns at fast and 1.70 ns at slow_hot.
+
+Attempts that did not hold. On the bias blocks alone each of these solved at one corner and
+failed at another: a 16 or 32 um cascode, the cascode's gate on y_bc or k_bc, a base switch in
+place of the timer's emitter switch, a 1 to 8 kohm resistor in the helper's collector, and the
+helper's or the reference's self-heating turned off (the last two as diagnosis only). All of
+them were made with the weak vddd_ok pull-up still in place.
+
+Without the old hold loop, only the capacitor from vddd_low to vcc keeps the sense held while
+VCC comes up alone. With 4 x 4 um and the 1 um pull-up, the supply-order bench at fast held Q7
+at 1.82 V VCE in vcc_first (ivddd_absent 3.29 uA). The sense alone, with a 50 ns ramp and
+vddd at 0, showed why: vddd_low lagged VCC by 0.6 V, so vddd_ok rose to VCC. With 8 x 8 um,
+vddd_ok stays below 0.09 V for ramps of 50 ns and 1 us at typical, slow, slow_hot and fast.
+
+The power-down bench's sequencer deck had not been updated for the sequencer's reference-flag
+port or for its renamed flops. It now drives iref_ok at vddd (its value while awake) and sets
+the initial state of sync_1 and iref_seen.
+
+| dc bench, `signoff sim signoff/korwa.toml dc --corner C` | typical | slow | slow_hot | fast |
+|---|---|---|---|---|
+| headroom_v (min) | 0.32013 | 0.34319 | 0.36606 | 0.31557 |
+| vce_v (max) | 1.3346 | 1.3623 | 1.3075 | 1.3031 |
+| vce_q12_v | 0.76352 | 0.60835 | 0.66002 | 0.92665 |
+| idle_ma | 9.6667 | 7.931 | 7.9422 | 10.486 |
+| sink_vce_v (min) | 0.61148 | 0.42698 | 0.44949 | 0.79483 |
+| CPU | 2 s | 2.1 s | 4.0 s | 3.5 s |
+
+Main reads 0.31557 V, 1.303 V and 10.425 mA at fast. The 61 uA more idle current is the
+reference sense's 50 uA sink and its first stage.
