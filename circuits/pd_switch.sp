@@ -8,9 +8,10 @@
 * the latch copy that held itself through vddd_ok let go only 0.1 V below 1.08 V and stopped
 * the macro's operating point. The long input sets the release between the vddd that writes
 * the latches and 1.08 V at every corner.
-xm_sense_in vddd_low vddd gnd gnd sg13_hv_nmos w=0.3u l=20u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-* the only current with vddd present; its gate on vddd cuts it to a quarter there
-xm_sense_leak vddd_low vddd vcc vcc sg13_hv_pmos w=0.3u l=100u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xm_sense_in vddd_low vddd gnd gnd sg13_hv_nmos w=0.3u l=6u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* the only current with vddd present; its gate on vddd cuts it to a quarter there. At 100 um
+* it took 1 us to hold the sense once vddd had gone, with the capacitor below.
+xm_sense_leak vddd_low vddd vcc vcc sg13_hv_pmos w=0.3u l=25u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 * While VCC comes up alone vddd_low must follow it ahead of vddd_ok's pull-up, and without
 * the old hold loop only the capacitor to vcc keeps it there. With 4 x 4 um vddd_low lagged
 * VCC by 0.6 V at the end of a 50 ns ramp at fast, vddd_ok rose and the macro stayed released;
