@@ -675,11 +675,26 @@ place of the timer's emitter switch, a 1 to 8 kohm resistor in the helper's coll
 helper's or the reference's self-heating turned off (the last two as diagnosis only). All of
 them were made with the weak vddd_ok pull-up still in place.
 
-Without the old hold loop, only the capacitor from vddd_low to vcc keeps the sense held while
-VCC comes up alone. With 4 x 4 um and the 1 um pull-up, the supply-order bench at fast held Q7
-at 1.82 V VCE in vcc_first (ivddd_absent 3.29 uA). The sense alone, with a 50 ns ramp and
-vddd at 0, showed why: vddd_low lagged VCC by 0.6 V, so vddd_ok rose to VCC. With 8 x 8 um,
-vddd_ok stays below 0.09 V for ramps of 50 ns and 1 us at typical, slow, slow_hot and fast.
+Without the old hold loop, only the capacitor from vddd_low to vcc and the leak keep the sense
+held while VCC comes up alone, and only the leak brings it back when vddd goes. With 4 x 4 um
+and the 1 um pull-up, the supply-order bench at fast held Q7 at 1.82 V VCE in vcc_first
+(ivddd_absent 3.29 uA). The sense alone, with a 50 ns ramp and vddd at 0, showed why: vddd_low
+lagged VCC by 0.6 V, so vddd_ok rose to VCC. With 8 x 8 um the same bench held vcc_first at
+1.89 uA and 0.43 V. It then missed in vddd_drop, though (13.9 uA), because the 0.3/100 um leak
+took 0.98 us to hold the sense after vddd fell at fast, against 0.43 us with the small
+capacitor. The leak is now 0.3/25 um and the input 0.3/6 um, so the ratio and the release
+stay about where they were:
+
+| Sense alone (VCC fixed) | typical | slow | slow_hot | fast |
+|---|---|---|---|---|
+| release, vddd rising (V) | 0.93 | 0.97 | 0.85 | 0.87 |
+| latch written from (V) | 0.788 | 0.884 | 0.764 | 0.631 |
+| VCC current at 1.08 / 1.32 V (uA) | 0.24 / 0.15 | 0.19 / 0.10 | 0.13 / 0.08 | 0.27 / 0.19 |
+| hold after vddd starts to fall (ns) | | 275 | 387 | 288 |
+| vddd_ok peak, VCC first, 50 ns / 1 us ramp (V) | | 0.083 / 0.073 | 0.072 / 0.052 | 0.064 / 0.041 |
+
+The sweep step was 5 mV, and the release comes back at the same vddd going down. The
+release sits 86 to 240 mV above the latch's write level and 110 to 230 mV below 1.08 V.
 
 The power-down bench's sequencer deck had not been updated for the sequencer's reference-flag
 port or for its renamed flops. It now drives iref_ok at vddd (its value while awake) and sets
