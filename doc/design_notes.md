@@ -709,5 +709,21 @@ the initial state of sync_1 and iref_seen.
 | sink_vce_v (min) | 0.61148 | 0.42698 | 0.44949 | 0.79483 |
 | CPU | 2 s | 2.1 s | 4.0 s | 3.5 s |
 
-Main reads 0.31557 V, 1.303 V and 10.425 mA at fast. The 61 uA more idle current is the
-reference sense's 50 uA sink and its first stage.
+These runs had the sense's 0.3/20 um input, 0.3/100 um leak and 4 x 4 um capacitor. Main reads
+0.31557 V, 1.303 V and 10.425 mA at fast. The 61 uA more idle current is the reference sense's
+50 uA sink and its first stage. With the final sense (0.3/6 um input, 0.3/25 um leak, 8 x 8 um),
+typical and slow gave the same figures (idle 9.6669 and 7.9312 mA), but slow_hot and fast
+failed again. This time the NaN came during dynamic gmin stepping, so `noopiter` only moved the
+point where it strikes.
+
+### Where the NaN comes from
+
+On the fast deck of that failing run, a plain `op` with the beta helper xq_help's
+self-heating turned off (a diagnosis, never a fix) solved at once (idle 10.482 mA). So did the
+bias blocks alone at fast earlier. The helper's collector is on vcc, so it runs at 2.3 V VCE
+at fast and 1.8 V at slow, above the 1.5 V that no npn may exceed at DC. The dc bench's VCE
+row does not list it. With a 4 kohm resistor in its collector the failing fast deck solved
+(helper VCE 2.0 V, idle 10.206 mA). The helper's collector resistor has to be sized against
+its current with fast charge on, and against the rail's rise within a nanosecond of enable,
+before it goes into the design. Until then the operating point stays fragile at fast and
+slow_hot.
