@@ -727,3 +727,21 @@ row does not list it. With a 4 kohm resistor in its collector the failing fast d
 its current with fast charge on, and against the rail's rise within a nanosecond of enable,
 before it goes into the design. Until then the operating point stays fragile at fast and
 slow_hot.
+
+### Benches after the fix
+
+- **supply_order, fast** (`signoff sim signoff/korwa.toml supply_order --corner fast`, final
+  sense, 52 CPU-s). ivddd_absent_ua is 1.0329 (vcc_first), 1.0212 and 1.0075 (latched on and
+  off) and 1.0163 (vddd_drop), so the current row is met. VCE held while vddd is absent is
+  0.43 V (xq_bcc1b) in vcc_first and vddd_first and 0 in the latched cases. The VCE row still
+  misses in vddd_drop at 2.582 V, held by the Vtune DAC sink xq_b2 while the macro is biased.
+  That state was there before the supply-order change. The dc bench's own worst at fast is
+  Q7 at 1.303 V, because its VCE row covers the core and buffer only. The DAC was not changed.
+- **wakeup, typical** (`signoff sim signoff/korwa.toml wakeup --corner typical`, 1465 CPU-s).
+  This run had the 0.3/20 um sense input, 0.3/100 um leak and 4 x 4 um capacitor, which set
+  nothing while vddd is steady. Its always-on reference solved (a NaN in the first pass, then
+  gmin stepping completed). settle_ns 10.293 (main 8.968), ready_ns 20.107 and 22.457,
+  ready_margin_ns 9.814 and 12.164 (main 11.139 and 13.489), charge_end_ns_after_edge 12.481,
+  p4_end_error_db up to 0.038 (main 0.0093), phase4_end_error_deg up to 0.251, p4_dbm 4.161 to
+  4.194. filter_error_mv reaches 3.521 (gf_cb, before_edge, limit error) and misses its 3 mV
+  row. Main read up to 3.345 there. Every other row of the bench is met.
