@@ -745,3 +745,10 @@ slow_hot.
   p4_end_error_db up to 0.038 (main 0.0093), phase4_end_error_deg up to 0.251, p4_dbm 4.161 to
   4.194. filter_error_mv reaches 3.521 (gf_cb, before_edge, limit error) and misses its 3 mV
   row. Main read up to 3.345 there. Every other row of the bench is met.
+- **powerdown, fast** (`signoff sim signoff/korwa.toml powerdown --corner fast`, final sense,
+  472 CPU-s). ipd_ua 3.8085 (VCC 2.5879, vddd 1.2207, of which the sequencer 0.8686 and the
+  macro 0.3521), against 3.0832 on main. It meets the 5 uA limit and the project's 4 uA row,
+  with 0.19 uA to spare. The sense's shorter leak takes about 0.19 uA of it, and the flag's
+  inverters, the load buffer's input and the sequencer's new flop take the rest. reverse_vbe
+  -0.2345 V (Q1), entry_ns 10.5. The macro run's operating point met a NaN in its first pass
+  and then solved by gmin stepping.
