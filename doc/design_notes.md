@@ -723,9 +723,14 @@ self-heating turned off (a diagnosis, never a fix) solved at once (idle 10.482 m
 bias blocks alone at fast earlier. The helper's collector is on vcc, so it runs at 2.3 V VCE
 at fast and 1.8 V at slow, above the 1.5 V that no npn may exceed at DC. The dc bench's VCE
 row does not list it. With a 4 kohm resistor in its collector the failing fast deck solved
-(helper VCE 2.0 V, idle 10.206 mA). The helper's collector resistor has to be sized against
-its current with fast charge on, and against the rail's rise within a nanosecond of enable,
-before it goes into the design. Until then the operating point stays fragile at fast and
+(helper VCE 2.0 V, idle 10.206 mA), and the dc bench with an ideal 4 kohm there met every row
+at slow_hot and fast (fast: headroom 0.30792 V, VCE max 1.3014 V, idle 10.206 mA). Two
+buildable versions did not hold. A 1 kohm rppd failed at both corners. A 4 kohm rppd failed at
+both corners too, and it needed a 40 x 40 um MIM from the collector to ground to keep the
+rail's rise. Without the MIM the rail was 204 mV low 0.5 ns after enable at typical (4.8 mV
+before). With it the rail was 4.4, 0.3 and 1.9 mV off at 0.5, 1 and 2 ns, and the flag came at
+1.62 ns. The NaN therefore still comes and goes with small edits. We have not found a circuit
+change that removes it at every corner, and the operating point stays fragile at fast and
 slow_hot.
 
 ### Benches after the fix
