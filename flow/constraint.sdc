@@ -19,3 +19,10 @@ set_output_delay -clock clk -min 0.0 [all_outputs]
 set asynchronous_inputs [get_ports {rst_n enable}]
 set_max_delay 2.5 -ignore_clock_latency -from $asynchronous_inputs
 set_false_path -hold -from $asynchronous_inputs
+
+# iref_ok is sampled by one flop that is enabled only once the synchroniser has
+# taken its first edge, and it may change at any phase of clk, so setup and hold
+# against clk do not apply. The flop's output is used a period later, which
+# leaves it time to resolve. The same bound of one period keeps its input short.
+set_max_delay 2.5 -ignore_clock_latency -from [get_ports iref_ok]
+set_false_path -hold -from [get_ports iref_ok]
