@@ -14,6 +14,7 @@ module reset_tb;
     logic       rst_n = 1'b1;
     // enable holds its first level from before time 0, as from a tied pin
     logic [2:0] enable = 3'b10x;
+    logic [2:0] iref_ok = 3'b0x1;
     wire  [2:0] bias_en;
     wire  [2:0] fast_charge;
     wire  [2:0] ready;
@@ -24,6 +25,7 @@ module reset_tb;
             .clk(clk),
             .rst_n(rst_n),
             .enable(enable[copy]),
+            .iref_ok(iref_ok[copy]),
             .bias_en(bias_en[copy]),
             .fast_charge(fast_charge[copy]),
             .ready(ready[copy])
@@ -54,21 +56,34 @@ module reset_tb;
 
         for (int round = 0; round < 3; round++) begin
             // RESET WITH ENABLE AT 0, 1 OR X
-            for (int copy = 0; copy < 3; copy++)
-                enable[copy] = levels[(copy + round) % 3];
+            // iref_ok takes the levels in yet another order
+            for (int copy = 0; copy < 3; copy++) begin
+                enable[copy]  = levels[(copy + round) % 3];
+                iref_ok[copy] = levels[(copy + round + 1) % 3];
+            end
             rst_n = 1'b0;
             #(2 * CLOCK_PERIOD);
             sample("in reset");
-            enable = 3'b000;
+            enable  = 3'b000;
+            iref_ok = 3'b000;
             #(CLOCK_PERIOD / 2);
             rst_n = 1'b1;
             #(CLOCK_PERIOD / 2);
             sample("after reset");
 
             // WAKE-UP
-            // enable rises in the high phase of clk in one round, in the low phase in others
+            // enable rises in the high phase of clk in one round, in the low phase in others.
+            // iref_ok comes with enable in one copy, three cycles later in another and not at
+            // all in the third.
             #(round * 900);
             enable = 3'b111;
+            iref_ok[round] = 1'b1;
+            fork
+                begin
+                    #(3 * CLOCK_PERIOD + 300);
+                    iref_ok[(round + 1) % 3] = 1'b1;
+                end
+            join_none
             repeat (WAKE_CYCLES) begin
                 @(posedge clk);
                 #1;
@@ -77,7 +92,8 @@ module reset_tb;
                 #1;
                 sample("after a falling clock edge");
             end
-            enable = 3'b000;
+            enable  = 3'b000;
+            iref_ok = 3'b000;
             #(CLOCK_PERIOD);
         end
 
