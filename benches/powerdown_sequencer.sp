@@ -21,8 +21,11 @@ vrst rst_src 0 {vddd}
 rrst rst_src rst_n 50
 venable enable_src 0 pwl(0 {vddd} {t_off-10p} {vddd} {t_off+10p} 0)
 renable enable_src enable 50
+* the reference flag stays up, as it was when the count ended
+viref_ok iref_ok_src 0 {vddd}
+riref_ok iref_ok_src iref_ok 50
 
-xseq clk rst_n enable bias_en_q fast_charge_q ready_q vddd 0 wake_sequencer
+xseq clk rst_n enable iref_ok bias_en_q fast_charge_q ready_q vddd 0 wake_sequencer
 * the output buffers, as load only: their outputs are open here
 xbuf_bias_en bias_en_open bias_en_q vbuf 0 sg13g2_buf_4
 xbuf_fast_charge fast_charge_open fast_charge_q vbuf 0 sg13g2_buf_4
@@ -32,7 +35,8 @@ xbuf_ready ready_open ready_q vbuf 0 sg13g2_buf_4
 * end). The operating point fails at fast unless the flops and the outputs are given their states.
 .ic v(bias_en_q)={vddd} v(fast_charge_q)=0 v(ready_q)={vddd}
 .ic v(xseq.xff_sync_0.net5)={vddd} v(xseq.xff_sync_0.net2)=0
-.ic v(xseq.xff_released.net5)={vddd} v(xseq.xff_released.net2)=0
+.ic v(xseq.xff_sync_1.net5)={vddd} v(xseq.xff_sync_1.net2)=0
+.ic v(xseq.xff_iref_seen.net5)={vddd} v(xseq.xff_iref_seen.net2)=0
 .ic v(xseq.xff_count_0.net5)={vddd} v(xseq.xff_count_0.net2)=0
 .ic v(xseq.xff_count_1.net5)={vddd} v(xseq.xff_count_1.net2)=0
 .ic v(xseq.xff_count_2.net5)={vddd} v(xseq.xff_count_2.net2)=0
