@@ -51,15 +51,14 @@ module wake_sequencer #(
     end
 
     // REFERENCE FLAG
-    // iref_ok rises when the reference current has arrived, asynchronously to
-    // the clock. One flop samples it on the edge that releases the
-    // synchronizer, so a flag that is up within a clock period of enable
-    // starts the count on the same edge as before; a later flag holds the
-    // count, and with it the end of fast charge and ready. The flop's output
-    // is used only on the next edge, a whole 2.5 ns period to resolve: the
-    // flag changes once a wake-up, and taking the flop's resolution time
-    // constant as 30 ps, the chance of an unresolved state is below 1e-30 a
-    // wake-up.
+    // iref_ok is asynchronous. One flop samples it from the edge that releases
+    // the synchronizer on, so a flag that is up within a clock period of enable
+    // starts the count on the same edge as before, and a later flag holds the
+    // count, and with it the end of fast charge and ready. The enable keeps
+    // the flop at its cleared value on the first edge, which may come too soon
+    // after the clear is lifted. While the count is 0 only count[0] depends on
+    // the flop, so a flop still unresolved at the next edge can move the first
+    // count by one edge, and no other flop sees it.
     // A flag that falls again after the release does not stop the count.
     always_ff @(posedge gated_clk or negedge clear_n) begin
         if (!clear_n)

@@ -14,7 +14,7 @@ powers down between radar frames and wakes within 20 ns under a 400 MHz sequence
          2f0 reflector  class C      (vb_cas)  balun    └ Q5 ┘ (vtune)            buffer    network   (4f0)
                                                   ctr ─ centre tap, bypassed
  iref ─ bias_gen ─ vb_ce, vb_cas, vb_cb, vb_buf, vb_bcas      trim[4:0] ─ vtune_dac ─ vtune
- clk, rst_n, enable ─ wake_sequencer ─ bias_en, fast_charge ─ pd_switch ─ every base; ready
+ clk, rst_n, enable, iref_ok ─ wake_sequencer ─ bias_en, fast_charge ─ pd_switch ─ every base; ready
 ```
 
 ## Ports
@@ -87,8 +87,10 @@ uncorrelated. vb_ce gives nearly all of it.
 The sequencer raises bias_en and fast_charge with enable, without waiting for the clock, so
 the filter nodes start charging at once. Enable and reset also release the clock, which is held
 high while either is low; a two-flop synchroniser then releases a counter on the next rising
-edges. Fast charge ends on the third clock edge after the release and ready rises on the
-seventh. Enable falling, or reset, clears every flop and drops all three outputs at once.
+edges, once iref_ok (the bias generator's reference-present flag) is up. A flag that rises
+within a clock period of enable keeps the timing below, and a later one moves the release to
+the first clock edge after it. Fast charge ends on the third clock edge after the release and
+ready rises on the seventh. Enable falling, or reset, clears every flop and drops all three outputs at once.
 
 | Event, from enable | Budget | Sequencer (Icarus, every enable phase) | Transistors |
 |---|---|---|---|
