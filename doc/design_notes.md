@@ -469,3 +469,89 @@ set it: 257 CPU-min would fill 8 cores in about 32 min.
   make sim on the shared ngspice run); in the last every bench ran slower alike (a wake-up corner
   20 min against 15, the fast power-down corner 15 min against 12), so the wall time on this
   machine varies by about a quarter from run to run.
+
+## The sequencer waits for the reference
+
+The sequencer now holds its release until iref_ok, the bias generator's reference-present flag,
+is up, so that fast charge cannot end and ready cannot rise while the reference is late or
+absent. This is the fix of the late-reference case of the design review, where iref 30 ns late
+at fast left the filter nodes 0.39 to 0.51 V off while ready was already high.
+
+- **Logic.** One flop (iref_seen) samples iref_ok on every gated edge from the second on, which
+  is the edge that releases the synchroniser, and keeps it once seen. The counter's release is
+  sync[1] & iref_seen. A flag that is up before that edge, which holds for every flag up within
+  a clock period of enable, keeps the timing of the datasheet's wake-up table: release 2.5 to
+  5.0 ns, end of fast charge 10.0 to 12.5 ns and ready 20.0 to 22.5 ns after enable. A later
+  flag moves the release to the first edge after it, so fast charge ends 7.5 to 10.0 ns and
+  ready rises 17.5 to 20.0 ns after the flag. The flop is enabled by sync[0], so on the first
+  edge, which can come just after the clear is lifted, its D equals its cleared state. A second
+  flop on the flag would delay every on-time wake-up by one period and put ready past 22.5 ns,
+  so there is one.
+- **Resolution time.** In the routed block at the slow library corner (1.08 V, 125 C) the worst
+  path from iref_seen (to ready) has 1.215 ns of setup slack after the flop's 0.31 ns clock to
+  output, so an unresolved flop has about 1.5 ns before the counter samples it. We measured the
+  kit's sg13g2_dfrbpq_1 in ngspice (mos_ss, 1.08 V, Q loaded by an a21o and a nand3b input, the
+  D edge bisected against the clock edge to 2e-17 s). At 125 C its clock to output grew by 220
+  to 250 ps for each decade that D came closer to the balance point, a time constant of 80 to
+  110 ps, and reached 1.5 ns 1e-16 s from it. At -40 C the time constant scattered between 68
+  and 201 ps and 1.5 ns was reached about 7e-15 s from the balance point. With the flag's phase
+  spread evenly over the 2.5 ns period, the flop is still unresolved at the next edge in about
+  one wake-up in 1e7 at 125 C and one in 2e5 at -40 C. That case is harmless. While the count
+  is 0, count[0] is the only flop whose next state depends on iref_seen (in the synthesised
+  netlist every other next-state gate has a controlling input from count[0] = 0), so the first
+  count comes on one of the two edges that a resolved flop would give. iref_seen itself is then
+  held at 1 by the flag. A count[0] that in turn did not resolve would need a second such
+  event in a row. The RTL's first comment on this flop took a 30 ps constant and a whole period
+  to resolve; it now gives this argument instead of a probability.
+- **Fast charge after a late flag.** The bias generator passes fast charge on only while its
+  flag is up, so the charge that counts starts at the flag. The sequencer gives at least 7.5 ns
+  of it (flag just before the edge that samples it), for a flag that rises between the first
+  and second edge after enable as for every later one, against at least 10.0 ns from enable.
+  Whether the filters charge in 7.5 ns has not been simulated here. The wake-up runs with a late
+  reference will show it. Should they need more, a flag seen after the second edge can be given
+  one more edge before the count without changing the on-time timing. The bench's stand-in
+  takes the 7.5 ns as its minimum.
+- **Bench.** The self-checking bench drives iref_ok as the bias generator does: it rises at the
+  episode's delay after enable, or 0 to 2.4 ns after bias_en when the reference is already
+  there (after a reset), and falls 0 to 1.5 ns after bias_en, so a shorter power-down leaves it
+  up. It never changes on a rising clock edge, which would be a race in zero-delay RTL. The
+  bench's edge model takes the release edge as the first edge from the second on with the flag
+  up, and check 2 holds the release and the end of fast charge to it. Check 7 holds ready to
+  22.5 ns after enable or 20.0 ns after a later flag. A new check 8 requires bias_en and
+  fast_charge high, ready low and no release after every clock edge before the flag is seen.
+  The stand-in settles 11.01 ns after the later of bias_en and the flag, once fast charge has
+  lasted 10.0 ns in all and 7.5 ns with the flag up. The episodes (seed 1222, 2400 episodes):
+
+| iref_ok after enable | Episodes |
+|---|---|
+| at once | 247 |
+| 1 ps to 2.4 ns | 840 |
+| 15, 30 or 100 ns (each up to 2.5 ns later), or 2.5 to 40 ns | 618 |
+| 1, 2 or 10 ps before or after a clock edge 2.5 to 40 ns on | 347 |
+| never, enable up for as long as 120 ns | 348 |
+
+  Enable fell 416 times and reset came 210 times while the sequencer waited for the flag, 613
+  releases came on a late flag (202 of them with a ready check), and 134 flags landed just
+  before an edge and 153 just after one. The reset test gives iref_ok 0, 1 and x in reset, and
+  in the wake-up one copy gets it with enable, one three periods later and one never.
+- **Bench results.** `signoff sim signoff/korwa.toml sequencer`: failures 0, unknown_outputs 0,
+  1.8 s of CPU. On copies of the RTL, the flag ignored (released = sync[1]) gave 18909 failures,
+  the flag used unsampled (released = sync[1] & iref_ok) 983, and a flag flop one edge later
+  (enabled by sync[1]) 1070. The planted fault sequencer_count_before_release still applies
+  (`patch -p1 --dry-run`, hunk moved to the new lines) and gave 18094 failures on a patched copy.
+- **Flow.** `signoff sim signoff/korwa.toml flow`: 0 violations after detailed routing, setup
+  slack 0.927 ns at slow and 1.543 ns at fast, hold slack 0.294 ns at slow and 0.123 ns at fast
+  (1.012, 1.588, 0.292 and 0.124 ns before). iref_ok is bounded like enable and rst_n by one
+  period, with no hold check, and its path to iref_seen has 2.054 ns of slack at slow. The
+  worst setup path is still enable to fast_charge, now through one placement buffer on the
+  clear, which drives one more flop. The flow took 74 s (3.5 CPU-min, 116 s and 5.2 CPU-min in
+  a first run beside other jobs).
+- **Power-down.** `signoff sim signoff/korwa.toml powerdown --corner fast` ran the sequencer's
+  part with iref_ok held up, and its macro part stopped, because the korwa subcircuit now has
+  the iref_ok port that `benches/powerdown.sp` does not give yet. Read from the sequencer's
+  record as the bench reads it (last two clock periods), the sequencer's vddd current is
+  0.8686 uA at fast, against 0.7785 uA for the previous netlist and deck run with the same
+  header and steps. With iref_ok falling 1 ns after enable it is 0.8637 uA. The 0.09 uA is the
+  leakage of the added flop and gate at 125 C. With the last macro figures (2.053 uA from VCC,
+  0.252 uA from the macro's vddd) the total would be about 3.17 uA against 5 uA, which the
+  macro's own run has to confirm. The sequencer's part took 47 s.
