@@ -485,18 +485,20 @@ at fast left the filter nodes 0.39 to 0.51 V off while ready was already high.
   flag moves the release to the first edge after it, so fast charge ends 7.5 to 10.0 ns and
   ready rises 17.5 to 20.0 ns after the flag. The flop is enabled by sync[0], so on the first
   edge, which can come just after the clear is lifted, its D equals its cleared state. A second
-  flop on the flag would delay every on-time wake-up by one period and put ready past 22.5 ns,
-  so there is one.
+  flop on the flag would delay by one period every wake-up whose flag is not up by the first
+  edge, which can come just after enable, and put ready past 22.5 ns, so there is one.
 - **Resolution time.** In the routed block at the slow library corner (1.08 V, 125 C) the worst
   path from iref_seen (to ready) has 1.215 ns of setup slack after the flop's 0.31 ns clock to
   output, so an unresolved flop has about 1.5 ns before the counter samples it. We measured the
   kit's sg13g2_dfrbpq_1 in ngspice (mos_ss, 1.08 V, Q loaded by an a21o and a nand3b input, the
-  D edge bisected against the clock edge to 2e-17 s). At 125 C its clock to output grew by 220
-  to 250 ps for each decade that D came closer to the balance point, a time constant of 80 to
-  110 ps, and reached 1.5 ns 1e-16 s from it. At -40 C the time constant scattered between 68
-  and 201 ps and 1.5 ns was reached about 7e-15 s from the balance point. With the flag's phase
-  spread evenly over the 2.5 ns period, the flop is still unresolved at the next edge in about
-  one wake-up in 1e7 at 125 C and one in 2e5 at -40 C. That case is harmless. While the count
+  D edge bisected against the clock edge to 2e-17 s, reltol 1e-4). At 125 C its clock to output
+  grew by 180 to 250 ps for each decade that D came closer to the balance point, a time
+  constant of 80 to 110 ps, and reached 1.5 ns 1e-16 s from it. At -40 C the time constant
+  scattered between 68 and 201 ps and 1.5 ns was reached about 7e-15 s from the balance point.
+  The last decades lie near the bisection's and the simulator's precision, so these are rough
+  figures. With the flag's phase spread evenly over the 2.5 ns period and the same 1.5 ns, the
+  flop is still unresolved at the next edge in about one wake-up in 1e7 at 125 C and one in
+  2e5 at -40 C. That case is harmless. While the count
   is 0, count[0] is the only flop whose next state depends on iref_seen (in the synthesised
   netlist every other next-state gate has a controlling input from count[0] = 0), so the first
   count comes on one of the two edges that a resolved flop would give. iref_seen itself is then
@@ -541,7 +543,7 @@ at fast left the filter nodes 0.39 to 0.51 V off while ready was already high.
   (`patch -p1 --dry-run`, hunk moved to the new lines) and gave 18094 failures on a patched copy.
 - **Flow.** `signoff sim signoff/korwa.toml flow`: 0 violations after detailed routing, setup
   slack 0.927 ns at slow and 1.543 ns at fast, hold slack 0.294 ns at slow and 0.123 ns at fast
-  (1.012, 1.588, 0.292 and 0.124 ns before). iref_ok is bounded like enable and rst_n by one
+  (the README gives 1.012, 1.588, 0.292 and 0.124 ns for the previous RTL). iref_ok is bounded like enable and rst_n by one
   period, with no hold check, and its path to iref_seen has 2.054 ns of slack at slow. The
   worst setup path is still enable to fast_charge, now through one placement buffer on the
   clear, which drives one more flop. The flow took 74 s (3.5 CPU-min, 116 s and 5.2 CPU-min in
@@ -554,4 +556,5 @@ at fast left the filter nodes 0.39 to 0.51 V off while ready was already high.
   header and steps. With iref_ok falling 1 ns after enable it is 0.8637 uA. The 0.09 uA is the
   leakage of the added flop and gate at 125 C. With the last macro figures (2.053 uA from VCC,
   0.252 uA from the macro's vddd) the total would be about 3.17 uA against 5 uA, which the
-  macro's own run has to confirm. The sequencer's part took 47 s.
+  macro's own run has to confirm. The call took 50 s of CPU, nearly all of it the sequencer's
+  part.
