@@ -543,7 +543,8 @@ at fast left the filter nodes 0.39 to 0.51 V off while ready was already high.
   (`patch -p1 --dry-run`, hunk moved to the new lines) and gave 18094 failures on a patched copy.
 - **Flow.** `signoff sim signoff/korwa.toml flow`: 0 violations after detailed routing, setup
   slack 0.927 ns at slow and 1.543 ns at fast, hold slack 0.294 ns at slow and 0.123 ns at fast
-  (the README gives 1.012, 1.588, 0.292 and 0.124 ns for the previous RTL). iref_ok is bounded like enable and rst_n by one
+  (the README gives 1.012 to 1.588 ns of setup and 0.124 to 0.292 ns of hold slack for the
+  previous RTL). iref_ok is bounded like enable and rst_n by one
   period, with no hold check, and its path to iref_seen has 2.054 ns of slack at slow. The
   worst setup path is still enable to fast_charge, now through one placement buffer on the
   clear, which drives one more flop. The flow took 74 s (3.5 CPU-min, 116 s and 5.2 CPU-min in
