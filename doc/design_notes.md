@@ -490,21 +490,21 @@ at fast left the filter nodes 0.39 to 0.51 V off while ready was already high.
 - **Resolution time.** In the routed block at the slow library corner (1.08 V, 125 C) the worst
   path from iref_seen (to ready) has 1.215 ns of setup slack after the flop's 0.31 ns clock to
   output, so an unresolved flop has about 1.5 ns before the counter samples it. We measured the
-  kit's sg13g2_dfrbpq_1 in ngspice (mos_ss, 1.08 V, Q loaded by an a21o and a nand3b input, the
-  D edge bisected against the clock edge to 2e-17 s, reltol 1e-4). At 125 C its clock to output
-  grew by 180 to 250 ps for each decade that D came closer to the balance point, a time
-  constant of 80 to 110 ps, and reached 1.5 ns 1e-16 s from it. At -40 C the time constant
-  scattered between 68 and 201 ps and 1.5 ns was reached about 7e-15 s from the balance point.
-  The last decades lie near the bisection's and the simulator's precision, so these are rough
-  figures. With the flag's phase spread evenly over the 2.5 ns period and the same 1.5 ns, the
-  flop is still unresolved at the next edge in about one wake-up in 1e7 at 125 C and one in
-  2e5 at -40 C. That case is harmless. While the count
-  is 0, count[0] is the only flop whose next state depends on iref_seen (in the synthesised
-  netlist every other next-state gate has a controlling input from count[0] = 0), so the first
-  count comes on one of the two edges that a resolved flop would give. iref_seen itself is then
-  held at 1 by the flag. A count[0] that in turn did not resolve would need a second such
-  event in a row. The RTL's first comment on this flop took a 30 ps constant and a whole period
-  to resolve; it now gives this argument instead of a probability.
+  kit's sg13g2_dfrbpq_1 in ngspice with a one-off deck outside the project, not repeated by CI
+  (mos_ss, 1.08 V, Q loaded by an a21o and a nand3b input, the D edge bisected against the clock
+  edge to 2e-17 s, reltol 1e-4). At 125 C its clock to output grew by 180 to 250 ps for each
+  decade that D came closer to the balance point, a time constant of 80 to 110 ps, and reached
+  1.5 ns 1e-16 s from it. At -40 C the time constant scattered between 68 and 201 ps and 1.5 ns
+  was reached about 7e-15 s from the balance point. The last decades lie near the bisection's
+  and the simulator's precision, so these are rough figures. With the flag's phase spread evenly
+  over the 2.5 ns period and the same 1.5 ns, the flop is still unresolved at the next edge in
+  about one wake-up in 1e7 at 125 C and one in 2e5 at -40 C. That case is harmless. While the
+  count is 0, count[0] is the only flop whose next state depends on iref_seen (in the
+  synthesised netlist every other next-state gate has a controlling input from a bit of the
+  count at 0), so the first count comes on one of the two edges that a resolved flop would give.
+  iref_seen itself is then held at 1 by the flag. A count[0] that in turn did not resolve would
+  need a second such event in a row. The RTL's first comment on this flop took a 30 ps constant
+  and a whole period to resolve, and it now gives this argument instead of a probability.
 - **Fast charge after a late flag.** The bias generator passes fast charge on only while its
   flag is up, so the charge that counts starts at the flag. The sequencer gives at least 7.5 ns
   of it (flag just before the edge that samples it), for a flag that rises between the first
