@@ -90,7 +90,8 @@ high while either is low; a two-flop synchroniser then releases a counter on the
 edges, once iref_ok (the bias generator's reference-present flag) is up. A flag that rises
 within a clock period of enable keeps the timing below, and a later one moves the release to
 the first clock edge after it. Fast charge ends on the third clock edge after the release and
-ready rises on the seventh. Enable falling, or reset, clears every flop and drops all three outputs at once.
+ready rises on the seventh. Enable falling, or reset, clears every flop and drops all three
+outputs at once.
 
 | Event, from enable | Budget | Sequencer (Icarus, every enable phase) | Transistors |
 |---|---|---|---|
