@@ -191,7 +191,7 @@ an open finding; every signoff run prints them. The stretch row gates nothing.
 
 | Item | Limit | Best figure | Note |
 |---|---|---|---|
-| filter charge error, 20 ns after enable | at most 3 mV (project row) | 5.2 mV at slow_hot | three designs recorded in the design notes; the woken 4f0 meets its own rows (0.03 dB, 0.9 deg) |
+| filter charge error, 20 ns after enable | at most 3 mV (project row) | 5.4 mV at slow_hot | three designs recorded in the design notes; the woken 4f0 meets its own rows (0.03 dB, 0.9 deg) |
 | bias headroom at the crossing of slow transistors, bcs passives, -40 C | at least 0.3 V (project row) | 0.285 V (0.294 V with the best of three simulated changes) | run outside CI; the four corners meet it |
 | least VCE of Q3 to Q7 under drive | at least 0.3 V (project row) | 0.289 V, Q3 at typical and 81 GHz | the straps couple Q3's collector to its emitter; three layouts recorded in the design notes |
 | DC VCE of the Vtune DAC's sinks and the mirror's beta helper | at most 1.5 V (design rule) | 2.58 V at fast | in every biased state; not yet designed out |
