@@ -49,7 +49,7 @@ networks are lumped models with inductor Q of 12 and balun coupling of 0.75.
 ## Results
 
 The figures come from the clean-clone CI run of 23 December 2026 (`.ci/run`, `signoff run
-signoff/korwa.toml` and `signoff run signoff/stack_core.toml` on commit bfe14bf). In every
+signoff/korwa.toml` and `signoff run signoff/stack_core.toml` on commit e830460). In every
 transistor row the stacked doubler core is its capacitance-only extraction from the drawn
 layout and the other blocks are their transistor schematics with estimated wire loads. The
 sequencer is its RTL in co-simulation in the wake-up runs and its synthesised netlist on the
@@ -57,25 +57,25 @@ kit's cells in the power-down runs.
 
 | Row | Limit | Worst | Where | From |
 |---|---|---|---|---|
-| 4f0 output at 76, 78.5 and 81 GHz | at least -8 dBm | -3.52 dBm | slow_hot, 76 GHz | transistors |
-| f0, 2f0, 3f0, 5f0 below 4f0 | at least 20 dBc | 27.2 dBc | slow, 81 GHz | transistors |
-| the same under mismatch, 10 samples | at least 20 dBc | 31.4 dBc | typical, 78.5 GHz | transistors |
-| DC power, driven | at most 60 mW | 54.2 mW | typical, 78.5 GHz | transistors |
+| 4f0 output at 76, 78.5 and 81 GHz | at least -8 dBm | -2.81 dBm | slow_hot, 76 GHz | transistors |
+| f0, 2f0, 3f0, 5f0 below 4f0 | at least 20 dBc | 26.7 dBc | slow, 81 GHz | transistors |
+| the same under mismatch, 10 samples | at least 20 dBc | 31.7 dBc | typical, 78.5 GHz | transistors |
+| DC power, driven | at most 60 mW | 55.8 mW | typical, 78.5 GHz | transistors |
 | power-down current, every supply, sequencer clocked | at most 5 uA | 3.08 uA | fast | transistors and cells |
-| wake-up, 4f0 within 1 dB and 10 deg | at most 20 ns | 11.0 ns | slow | transistors and RTL |
-| 4f0 woken from power-down | at least -8 dBm | -2.66 dBm | slow_hot | transistors and RTL |
+| wake-up, 4f0 within 1 dB and 10 deg | at most 20 ns | 10.8 ns | slow | transistors and RTL |
+| 4f0 woken from power-down | at least -8 dBm | -2.36 dBm | slow_hot | transistors and RTL |
 | spot noise at each bias and Vtune node, 1 MHz | at most 15 nV/rtHz | 11.9 nV/rtHz | fast | transistors |
-| model against transistors, 4f0 at 78.5 GHz | at most 1 dB | 0.46 dB | slow_hot | model and transistors |
+| model against transistors, 4f0 at 78.5 GHz | at most 1 dB | 0.51 dB | slow_hot | model and transistors |
 | sequencer self-checking bench | 0 failures | 0 | | RTL |
 | unknown outputs after reset | 0 | 0 | | synthesised netlist |
 | routed sequencer, DRC violations | 0 | 0 | | routed block |
 | setup slack, slow and fast libraries, 5% derate | at least 0 ns | 1.01 ns | slow library | routed block |
 | hold slack, slow and fast libraries, 5% derate | at least 0 ns | 0.12 ns | fast library | routed block |
-| efficiency, Pout/PDC (stretch) | at least 0.5% | 4.8% | typical | transistors |
-| added phase noise at 1 MHz (stretch) | below -150 dBc/Hz | -146.1 dBc/Hz, missed | typical | estimate from .noise |
+| efficiency, Pout/PDC (stretch) | at least 0.5% | 5.5% | typical | transistors |
+| added phase noise at 1 MHz (stretch) | below -150 dBc/Hz | -146.2 dBc/Hz, missed | typical | estimate from .noise |
 
-At typical and 78.5 GHz the output is +4.2 dBm for 54.2 mW from both supplies. The drawn core
-alone, with the other blocks as schematics, gives at least -2.63 dBm at 78.5 GHz at every corner
+At typical and 78.5 GHz the output is +4.9 dBm for 55.8 mW from both supplies. The drawn core
+alone, with the other blocks as schematics, gives at least -2.33 dBm at 78.5 GHz at every corner
 (`signoff/stack_core.toml`, which also holds its DRC and LVS). The full table, with the
 project's own rows on headroom, stability, the 2f0 trap and thermal settling, is in the README.
 The added phase noise is an estimate: the spot noise of each bias node from .noise times the
@@ -178,9 +178,9 @@ ends, so neither emitter net runs under the quad strap.
 
 | Item | Limit | Figure | Where |
 |---|---|---|---|
-| worst current over half the kit's limit | at most 1 | 0.81 | fast, e5's Metal5 at its join |
-| the same | at most 1 | 0.53 | slow_hot |
-| emitter potential spread among parallel units | | 1.4 mV | fast, e4 |
+| worst current over half the kit's limit | at most 1 | 0.81 | fast, e5's Metal5 at its join (CI run of e830460) |
+| the same | at most 1 | 0.53 | slow_hot (same run) |
+| emitter potential spread among parallel units | | 0.35 mV | fast, gnd (e4 0.12 mV, e5 0.12 mV) |
 
 ![Drawn stacked doubler core](stack_core.png)
 
@@ -195,7 +195,7 @@ an open finding; every signoff run prints them. The stretch row gates nothing.
 | bias headroom at the crossing of slow transistors, bcs passives, -40 C | at least 0.3 V (project row) | 0.285 V (0.294 V with the best of three simulated changes) | run outside CI; the four corners meet it |
 | least VCE of Q3 to Q7 under drive | at least 0.3 V (project row) | 0.289 V, Q3 at typical and 81 GHz | the straps couple Q3's collector to its emitter; three layouts recorded in the design notes |
 | DC VCE of the Vtune DAC's sinks and the mirror's beta helper | at most 1.5 V (design rule) | 2.58 V at fast | in every biased state; not yet designed out |
-| added phase noise (stretch) | below -150 dBc/Hz | -146.1 dBc/Hz | gates nothing |
+| added phase noise (stretch) | below -150 dBc/Hz | -146.2 dBc/Hz | gates nothing |
 
 Three conditions of the transceiver are not yet guarded inside the macro, and the system must
 avoid them for now:

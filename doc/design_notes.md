@@ -737,3 +737,17 @@ changes, and the rows R41 to R43 of the pending list say what is open.
   a whole. This is on the pending list.
 - **CPU time.** Per corner, from /usr/bin/time around `signoff sim` on a machine shared with two
   other jobs: late reference 215 to 230 s, stopped clock 168 to 192 s, supply order 34 to 53 s.
+
+## CI time with the strapped core
+
+The clean-clone CI run on commit e830460 (`.ci/run` on 8 cores with nothing else running, timed
+by /usr/bin/time) exited 0 in 30.6 min with 214 CPU-min (12,752 s user, 92 s system), against
+the aim of under 200 CPU-min. `signoff/stack_core.toml` ended SIGNOFF PASS and
+`signoff/korwa.toml` SIGNOFF OPEN with filter_charge_error and driven_vce_least as its only
+failures, both on the pending list. The em bench adds about 1.5 CPU-min a corner at fast and
+slow_hot, and its planted fault the same again. The run before it, on commit 190994d with the
+same benches, shared the machine with other simulations for its first 25 min and took 41.9 min
+and 230 CPU-min, so the CPU time grows by about 7% on a loaded machine. No CPU time was given
+back in the wake-up bench yet. Moving its enable edge from 3.01 to about 1.01 ns would save
+about 4 CPU-min, and was not made, because the woken 4f0 phase row already reads 0.895 deg
+against its 1 deg limit at slow and the earlier start would move it.
