@@ -680,9 +680,10 @@ about 0.5 dB at 76 GHz at both corners, and by 0.4 dB (typical) and 0.5 dB (fast
 
 These three guards were designed and simulated on the bias blocks, but they are not in the
 macro yet, because with them the whole macro's biased operating point did not solve at every
-corner. The work stands in the project's history as the branches `iref` (circuits and analog
-benches) and `seq` (the sequencer's logic), joined to main by a merge that takes none of their
-changes, and the rows R41 to R43 of the pending list say what is open.
+corner. The work stands in the project's history as two lines of commits, the circuits and
+analog benches and the sequencer's logic, which merge fc4e813 joins to main while taking none
+of their changes (its second and third parents), and the rows R41 to R43 of the pending list
+say what is open.
 
 - **Supply order.** A VCC-domain sense of vddd in pd_switch gated the level shifters' buffers
   and lifted pd_n, so VCC without vddd held power-down. The sense was a ratioed copy of one
@@ -750,4 +751,4 @@ same benches, shared the machine with other simulations for its first 25 min and
 and 230 CPU-min, so the CPU time grows by about 7% on a loaded machine. No CPU time was given
 back in the wake-up bench yet. Moving its enable edge from 3.01 to about 1.01 ns would save
 about 4 CPU-min, and was not made, because the woken 4f0 phase row already reads 0.895 deg
-against its 1 deg limit at slow and the earlier start would move it.
+against its 1 deg limit at slow and the earlier start could move it.
