@@ -175,7 +175,7 @@ def main():
             for pin, ma in (("C", -ic), ("B", -ib), ("E", ie)):
                 terminal = device.terminals[pin]
                 injections[terminal.net].append((f"{device.name}.{pin}", terminal.layer, terminal.region, ma))
-    worst = (0.0, "", "")
+    worst = (0.0, "", "", 0.0, 0.0)  # ratio, net, layer, x, y
     for name in sorted(injections):
         big = max(injections[name], key=lambda item: abs(item[3]))[0]
         result = solve_net(core.nets[name], injections[name], sheet=sheet, cut=cut, reference=big)
