@@ -43,6 +43,9 @@ T_WAKE = 1e-9
 T_CHARGE = 12.5e-9
 SETTLE_STOP = 25e-9
 UNWANTED = (1, 2, 3, 5)
+# the buffer's largest drive over its saturation voltage, and its ceiling over the strongest 4f0
+CEILING_DRIVE = 10 ** 1.3
+CEILING_MARGIN = 1.02
 
 
 
@@ -345,6 +348,21 @@ def fit(records, fin, networks, tau):
     solution = least_squares(residual, start, method="lm")
     if not solution.success:
         raise FitError(f"buffer fit failed: {solution.message}")
+    # The CB doubler below meets each fit drive through the buffer, so the buffer's ceiling must
+    # lie above the strongest 4f0. Where the transistors' 4f0 peaks between drives (fast), the
+    # free fit can pass under that peak; it is then fitted again with its ceiling held
+    # CEILING_MARGIN above it.
+    strongest = np.max(np.abs(out4)) / (load * describing(CEILING_DRIVE)[0])
+    floor = CEILING_MARGIN * strongest
+    if np.prod(np.exp(solution.x)) <= strongest:
+        def held(logs):
+            return residual([logs[0], logs[1] - logs[0] + math.log(floor)])
+
+        gain0, saturation0 = np.exp(solution.x)
+        solution = least_squares(held, [math.log(gain0), 0.0], bounds=([-np.inf, 0.0], [np.inf, np.inf]))
+        if not solution.success:
+            raise FitError(f"buffer fit with its ceiling held failed: {solution.message}")
+        solution.x = np.array([solution.x[0], solution.x[1] - solution.x[0] + math.log(floor)])
     gain, saturation = np.exp(solution.x)
     parameters["g_buffer"] = float(gain)
     parameters["v_saturation"] = float(saturation)
@@ -354,7 +372,7 @@ def fit(records, fin, networks, tau):
     # The buffer's residual is taken up here: the quad swing that the fitted buffer needs for the
     # transistors' 4f0 at rf_out, so the chain meets each fit drive at rf_out.
     # drive over saturation voltage, down to where tanh is linear to far below a part per million
-    grid = np.concatenate([[0.0], np.logspace(-9, 1.3, 4000)])
+    grid = np.concatenate([[0.0], np.logspace(-9, math.log10(CEILING_DRIVE), 4000)])
     gains = describing(grid)
     z_quad4 = tank_impedance(quad_tank, 4 * fin)
     cb_deg = []

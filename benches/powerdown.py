@@ -23,13 +23,13 @@ F_IN = 19.625e9
 PERIOD = 1 / F_IN
 STEP = PERIOD / 200          # the macro's record and largest step; the drive's own steps come out near 0.23 ps
 T_OFF = 3e-9                 # enable falls; the decks' t_off
-T_STOP = 22e-9
+T_STOP = 28.2e-9             # the settled window starts 20 ns after entry
 CLOCK = 2.5e-9
 SEQUENCER_STEP = 1e-12       # the sequencer's record; its edges take 50 ps
 SEQUENCER_TMAX = 2e-12       # its settled current at fast read 0.7785 uA, against 0.7801 uA with 1 ps steps
 PWL_TOLERANCE = 2e-3         # V, largest gap between a sequencer output and its PWL copy, far below a threshold
 # settled current: VCC over the last 100 input periods and vddd over the last two clock periods,
-# from about 14 ns after enable falls; an entry must end before then
+# from 20 ns after enable falls; an entry must end before then
 VCC_SETTLED = 100 * PERIOD
 VDDD_SETTLED = 2 * CLOCK
 TOLERANCE_UA = 5

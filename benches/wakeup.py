@@ -1,5 +1,11 @@
 #!/usr/bin/env python3
-"""Wake-up bench: an always-on reference and two enable phases, each in its own ngspice run."""
+"""Wake-up bench: an always-on reference and two enable phases, each in its own ngspice run.
+
+At fast and typical a third case wakes the macro after a settled frame and 10 ns of power-down,
+with 100 fF on the iref pin, in two runs: the sequencer alone (benches/wakeup_frame_sequencer.sp),
+then the macro from its biased operating point with the sequencer's outputs replayed through the
+kit buffers (benches/wakeup_frame.sp).
+"""
 import concurrent.futures
 import os
 import sys
@@ -9,7 +15,8 @@ import numpy as np
 
 ROOT = Path.cwd()
 sys.path.insert(0, str(ROOT))
-from measure import MeasurementError, read_wrdata, settle_time, settled_point, sliding_fourth, wrap_degrees  # noqa: E402
+from measure import (MeasurementError, charge, read_wrdata, running_mean, settle_time, settled_point,  # noqa: E402
+                     simplify, sliding_fourth, wrap_degrees)
 from tools.ngspice import inline, run, write_spiceinit  # noqa: E402
 
 F_IN = 19.625e9
@@ -24,6 +31,19 @@ PHASES = {
     "after_edge": T_ENABLE - 0.10e-9 - 2.5e-9 - 10e-12,
     "before_edge": T_ENABLE + 0.05e-9 - 2.5e-9 - 10e-12,
 }
+
+# WAKE-UP AFTER A FRAME
+# The specification's power-down current binds at fast, and the wake-up starts from that state;
+# typical is the corner of the trim. The frame's times are the macro run's; the sequencer's run
+# is t_shift longer, so that its first wake has settled when the replay starts.
+FRAME_CORNERS = ("fast", "typical")
+T_SHIFT = 30e-9
+T_FRAME_OFF = 1.01e-9
+T_FRAME_ON = 11.01e-9
+FRAME_STOP = T_FRAME_ON + LIMIT + 1.5e-9    # long enough to judge the limit; a later settling fails
+FRAME_CLK_DELAY = (T_SHIFT + T_FRAME_ON - 0.10e-9 - 10e-12) % 2.5e-9    # the after_edge phase
+FRAME_OUTPUTS = ["bias_en_a", "fast_charge_a", "ready_a"]
+PWL_TOLERANCE = 2e-3        # V, largest gap between a bridge output and its PWL copy
 
 SAVED = ["v(rf_out)", "v(src)", "v(fast_charge)", "v(bias_en)"]
 BIAS_NODES = ["vb_ce", "vb_cas", "vb_cb", "vtune", "vb_buf", "vb_bcas"]
@@ -74,6 +94,50 @@ def simulate(folder, deck):
     return folder / f"{deck.stem}.txt"
 
 
+def frame_deck(folder, name, body, lines, saved):
+    deck = folder / f"{name}.sp"
+    deck.write_text("\n".join([
+        f"Korwa wake-up after a frame, {name}",
+        f".include {os.environ['SIGNOFF_HEADER']}",
+        *([f".include {os.environ['SIGNOFF_NETLIST']}"] if name == "frame" else []),
+        *inline(ROOT / body, ROOT)[1:-1],
+        *lines,
+        ".control",
+        "set num_threads=1",
+        *(["set xtrtol=7"] if name == "frame" else []),
+        f"save {' '.join(saved)}",
+        *(["tran 0.25p {:.6g} 0 0.25p".format(FRAME_STOP)] if name == "frame"
+          else ["tran 1p {:.6g} 0 2p".format(T_SHIFT + FRAME_STOP)]),
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"wrdata {name}.txt {' '.join(saved)}",
+        ".endc",
+        ".end",
+    ]) + "\n")
+    return deck
+
+
+def after_frame(folder):
+    """The sequencer alone, then the macro from its biased state with the sequencer's outputs."""
+    outputs = [f"v(xseq.{net})" for net in FRAME_OUTPUTS]
+    deck = frame_deck(folder, "frame_sequencer", "benches/wakeup_frame_sequencer.sp",
+                      [f".param clk_delay={FRAME_CLK_DELAY:.6g}"], outputs)
+    sequencer = read_wrdata(simulate(folder, deck))
+    late = sequencer.time >= T_SHIFT
+    time = np.concatenate([[0.0], sequencer.time[late] - T_SHIFT])
+    lines = ["* the sequencer's bridge outputs from t_shift on, written by benches/wakeup.py"]
+    for net, probe in zip(FRAME_OUTPUTS, outputs):
+        values = np.concatenate([[np.interp(T_SHIFT, sequencer.time, sequencer.column(probe))],
+                                 sequencer.column(probe)[late]])
+        kept = simplify(time, values, PWL_TOLERANCE)
+        points = " ".join(f"{time[i]:.6e} {values[i]:.6f}" for i in kept)
+        lines.append(f"v{net} {net} 0 pwl({points})")
+    (folder / "frame_sequencer.inc").write_text("\n".join(lines) + "\n")
+    saved = SAVED + ["i(vvcc)"]
+    rshunt = [".option rshunt=1e12"]
+    return simulate(folder, frame_deck(folder, "frame", "benches/wakeup_frame.sp", rshunt, saved))
+
+
 def crossing(time, values, level, rising, after=0.0):
     above = values > level
     edges = np.nonzero((above[1:] != above[:-1]) & (above[1:] == rising) & (time[1:] > after))[0]
@@ -91,8 +155,11 @@ def main():
     decks = {"reference": write_deck(folder, "reference", True, 0.4e-9, REF_STOP)}
     for name, delay in PHASES.items():
         decks[name] = write_deck(folder, name, False, delay, WAKE_STOP)
-    with concurrent.futures.ThreadPoolExecutor(len(decks)) as pool:
+    frame = os.environ["SIGNOFF_CORNER"] in FRAME_CORNERS
+    with concurrent.futures.ThreadPoolExecutor(len(decks) + frame) as pool:
+        framed = pool.submit(after_frame, folder) if frame else None
         records = dict(zip(decks, pool.map(lambda d: simulate(folder, d), decks.values())))
+        frame_record = framed.result() if frame else None
 
     # REFERENCE WINDOW
     ref = read_wrdata(records["reference"])
@@ -134,6 +201,24 @@ def main():
             print(f"limit_error_mv_{label}_{name} = {(at_limit - value) * 1e3:.6g}")
             if label in CHARGED:
                 print(f"filter_error_mv = {abs(at_limit - value) * 1e3:.6g}")
+
+    # AFTER A FRAME
+    if frame_record is not None:
+        rec = read_wrdata(frame_record)
+        t, out, src = rec.time, rec.column("v(rf_out)"), rec.column("v(src)")
+        sliding = sliding_fourth(t, out, src, F_IN, T_FRAME_ON, window_periods=4, step_periods=1)
+        try:
+            settle, settled = settle_time(sliding, p4_ref, phase_ref, t_enable=T_FRAME_ON), 1
+        except MeasurementError:
+            settle, settled = t[-1] - T_FRAME_ON, 0
+        p4, _ = settled_point(t, out, src, F_IN, t[-1] - 16 / F_IN, 16)
+        # VCC's current over the last 40 input periods before enable returns
+        vcc = charge(t, -rec.column("i(vvcc)") * 1e6)
+        held = running_mean(t, vcc, 40 / F_IN, [T_FRAME_ON - 0.1e-9])[0]
+        print(f"frame_settle_ns = {settle * 1e9:.6g}")
+        print(f"frame_settled_in_record = {settled}")
+        print(f"frame_p4_dbm = {p4:.6g}")
+        print(f"frame_held_vcc_ua = {held:.6g}")
 
 
 if __name__ == "__main__":

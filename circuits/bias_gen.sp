@@ -4,18 +4,28 @@
 * MIRROR RAIL
 * Every npn sink is an Nx=1 unit at 25 uA over 4 kohm, or a scaled copy of it. The degeneration
 * keeps the rail's own noise out of the follower currents.
+* The reference's resistor is 0.5% longer than the units' ratio, which keeps vb_cb and Vtune
+* 0.3 V below VCC at fast with bcs passives down to 2.7 V, and vb_cb at slow with bcs passives.
 xq_ref iref nbias e_ref gnd npn13G2 Nx=2
-xr_ref e_ref gnd gnd rppd w=2u l=15.3u b=0
+xr_ref e_ref gnd gnd rppd w=2u l=15.38u b=0
 * beta helper, so the rail comes up from iref alone within a nanosecond of the enable edge
-xq_help vcc iref nbias gnd npn13G2 Nx=1
+xq_help c_help iref nbias gnd npn13G2 Nx=1
+* The helper's collector hangs from an NMOS follower on the vcc-level enable, which holds its
+* VCE at 0.5 V (slow) to 1.1 V (fast), below BVCEO, so no avalanche current leaves its base.
+* In power-down the follower's gate is low, so charge left on the iref pin cannot turn it on.
+xm_help c_help en_v vcc gnd sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* 1 pF holds the collector while the fast-charge copies let go of the rail: with 5 fF it fell
+* 0.46 V, the rail 67 mV, and the woken 4f0 phase was still 1.6 deg off 25 ns after enable (slow)
+xc_help c_help gnd cap_cmim w=26u l=26u
+Cw_c_help c_help gnd 5f
 * A 70 uA bleed takes the charge that the copies' and the DAC's collectors push into the rail
 * at wake-up. With 16 uA the reference saturated, iref collapsed and the rail ran 110 mV high
 * until 11 ns after enable at fast.
 xr_bleed nbias gnd gnd rppd w=1u l=40u b=0
 * the rail falls ahead of iref, so the helper's emitter junction never sees much reverse bias
 xm_rail_off nbias pd_n gnd gnd sg13_hv_nmos w=8u l=0.45u ng=2 as=2.7p ad=1.5p ps=17u pd=9u
-* Without this the helper and the saturated reference hold each other on in power-down:
-* the reference's forward collector junction lifts iref, and the helper lifts the rail.
+* discharges the iref pin in power-down, whose own capacitance holds it up once the reference
+* current is gone: 1 pF reads 0.36 V 25 ns after enable falls (fast)
 xm_iref_off iref pd_n gnd gnd sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 Cw_nbias nbias gnd 20f
 
@@ -150,7 +160,7 @@ Cw_g_buf g_buf gnd 10f
 * own rail switch, so the copy's switch can be scaled to the divider's current alone
 xm_vr_cas vr_cas pd_v vcc vcc sg13_hv_pmos w=8u l=0.45u ng=2 as=1.7p ad=1.6p ps=11u pd=10u
 xr_p_cas vr_cas k_cas gnd rppd w=1u l=88u b=0
-xr_k_cas k_cas j_cas gnd rppd w=1u l=107u b=0
+xr_k_cas k_cas j_cas gnd rppd w=1u l=105.7u b=0   ; sets Q3's VCE at typical: 0.969 V at code 15
 xq_j_cas j_cas j_cas gnd gnd npn13G2 Nx=1
 xm_r_cas k_cas g_cas g_cas k_cas sg13_hv_pmos w=32u l=1u ng=4 as=8.2p ad=6.8p ps=41u pd=36u ; low VSG leaves the sink 0.4 V at slow
 xq_r_cas g_cas nbias e_r_cas gnd npn13G2 Nx=1
@@ -165,7 +175,7 @@ xr_i_cas s_f_cas vb_cas gnd rppd w=1u l=54u b=0
 * The copies' resistors are 0.6% shorter than twenty times the replica's width would make them,
 * for the 6 nm width bias that a 1 um resistor feels and a 20 um one does not.
 xr_pc_cas vr_fc kc_cas gnd rppd w=20u l=87.5u b=0
-xr_kc_cas kc_cas jc_cas gnd rppd w=20u l=106.39u b=0
+xr_kc_cas kc_cas jc_cas gnd rppd w=20u l=105.1u b=0
 xq_jc_cas1 jc_cas jc_cas gnd gnd npn13G2 Nx=10
 xq_jc_cas2 jc_cas jc_cas gnd gnd npn13G2 Nx=10
 xm_rc_cas kc_cas t_cas t_cas kc_cas sg13_hv_pmos w=640u l=1u ng=80 as=137p ad=136p ps=790u pd=780u

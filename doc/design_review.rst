@@ -413,3 +413,9 @@ the plan. The reviewer worked cases in Icarus, OpenVAF, ngspice and the stock fl
      - Open. An analog timer that ends fast charge 16 to 22 ns after the flag was simulated on
        the bias blocks, and waits for the operating point of R41.
      - Pending row ``R43``.
+   * - D1
+     - 30 fF on iref latched power-down at 0.5 mA (fast): the beta helper, collector on VCC
+       beyond BVCEO, held the pin up by avalanche.
+     - serious
+     - Helper's collector on an enable-gated NMOS follower.
+     - ``powerdown_pin``; ``powerdown`` with 1 pF; ``wakeup_after_frame``.

@@ -153,11 +153,14 @@ route, and `make layout-png` and `make wakeup-png` redraw the datasheet's plots.
 ## Layout of the repository
 
 - `circuits/`: one SPICE subcircuit a block, with the reasons for the sizes beside the devices.
-- `benches/`: ngspice decks of the benches, the command benches (wake-up, power-down, trim,
-  model, phase noise, current density in the drawn core, flow, sequencer) and the sequencer's Icarus testbenches in
-  `benches/sequencer/`. The power-down bench runs the sequencer on the kit's cells first
-  (`powerdown_sequencer.sp`), then the macro with the drive on, fed with the sequencer's
-  outputs (`powerdown.sp`), and adds their supply currents.
+- `benches/`: ngspice decks of the benches, the command benches (wake-up, power-down, power-down
+  with the iref pin's capacitance swept, trim, model, phase noise, current density in the drawn
+  core, flow, sequencer) and the sequencer's Icarus testbenches in `benches/sequencer/`. The
+  power-down bench runs the sequencer on the kit's cells first (`powerdown_sequencer.sp`), then
+  the macro with the drive on and 1 pF on the iref pin, fed with the sequencer's outputs
+  (`powerdown.sp`), and adds their supply currents. The wake-up bench's case after a settled
+  frame runs the sequencer alone (`wakeup_frame_sequencer.sp`), then the macro from its biased
+  state with the sequencer's outputs (`wakeup_frame.sp`).
 - `measure/`: the harmonic, wake-up, supply-current and phase-noise measurement in Python, with
   its tests in `tests/`.
 - `rtl/`: the wake-up sequencer.

@@ -718,8 +718,8 @@ say what is open.
   supply-order change alone gave main's dc figures at slow_hot.
 - **Beta helper.** With the non-latching sense and the reference sense (its cascode removed,
   since it saturated the sense unit) the dc bench passed at typical and slow, and failed at
-  slow_hot and fast on a NaN from the self-heating of the mirror's beta helper xq_help. Its
-  collector sits on VCC, at 2.3 V of VCE at fast. An ideal 4 kohm in its collector let the dc
+  slow_hot and fast on a NaN from the self-heating of the mirror's beta helper xq_help, whose
+  collector was then on VCC, at 2.3 V of VCE at fast. An ideal 4 kohm in its collector let the dc
   bench pass at both (fast: headroom 0.308 V, idle 10.21 mA); an rppd of 1 kohm, or of 4 kohm
   with a 40 by 40 um MIM to keep the rail's rise, did not. With the earlier sense the dc bench
   met its rows at every corner (fast: headroom 0.31557 V, VCE 1.3031 V, idle 10.486 mA), and
@@ -734,8 +734,9 @@ say what is open.
   The dc bench's VCE row covers the seven levels of the stack and the buffer only. Each sink's
   base sits on the mirror rail, a low impedance, which keeps it off the open-base BVCEO of
   1.4 V, but the rule is not met. The sinks need a cascode or a lower collector node. The beta
-  helper above is a second such npn. The bias generator's npns have not been surveyed for it as
-  a whole. This is on the pending list.
+  helper above was a second such npn; its collector now hangs from a follower (Power-down with
+  charge on the iref pin). The bias generator's npns have not been surveyed for it as a whole.
+  This is on the pending list.
 - **CPU time.** Per corner, from /usr/bin/time around `signoff sim` on a machine shared with two
   other jobs: late reference 215 to 230 s, stopped clock 168 to 192 s, supply order 34 to 53 s.
 
