@@ -383,9 +383,9 @@ the plan. The reviewer worked cases in Icarus, OpenVAF, ngspice and the stock fl
      - serious
      - Every DC path of the core is drawn on Metal2 to Metal5 stacks and TopMetal1 straps with
        via arrays, sized for the fast current at 125 C against half the kit's limits, with equal
-       branches to the units. The worst ratio is 0.813 at fast (e5's Metal5 at its join) and
-       the spread of potential among parallel units at most 0.35 mV (CI run of e830460). The wider metal couples Q3's collector to its emitter,
-       and the least driven VCE of Q3 reads 0.289 V at typical and 81 GHz against the project's
+       branches to the units. The worst ratio is 0.782 at fast (e5's Metal5 at its join) and
+       the spread of potential among parallel units at most 0.35 mV (CI run of 2481696). The wider metal couples Q3's collector to its emitter,
+       and the least driven VCE of Q3 reads 0.290 V at typical and 81 GHz against the project's
        0.3 V, on the pending list after three layouts.
      - ``em_ratio`` (bench ``em``: widths and via counts read from the GDS, currents from a
        driven run, fast and slow_hot) with the planted fault ``em_narrow_quad``; DRC, LVS and

@@ -51,7 +51,7 @@ capacitors appear only as marked wire-load estimates and inside the inductor and
 ## Results
 
 The tables are signoff's own (`build/signoff/NAME/spec/table.md`) from the clean-clone CI run
-of 23 December 2026 on commit e830460 (`.ci/run`, 30.6 min and 214 CPU-min on 8 cores), at
+of 24 December 2026 on commit 2481696 (`.ci/run`, 37.4 min and 264 CPU-min on 8 cores), at
 the four corners of the specification (typical, slow, slow_hot, fast). In `signoff/korwa.toml`
 the stacked doubler core is its capacitance-only extraction from the drawn layout, with its DC
 paths strapped for current density, and every other block is its transistor schematic. The
@@ -61,61 +61,63 @@ compares the model with the whole macro on that netlist; the sequencer's rows co
 (RTL and the synthesised netlist) and from the routed block of the stock OpenROAD flow. That
 run ended `SIGNOFF OPEN`: the two rows that miss, filter_charge_error and driven_vce_least, are
 on the pending list with their three recorded attempts, and the stretch row on added phase
-noise, which gates nothing, is missed at -146.2 dBc/Hz. The specification's rows come first;
+noise, which gates nothing, is missed at -146.1 dBc/Hz. The specification's rows come first;
 the project's own rows start at the most negative base-emitter voltage in power-down. The five
 planted faults of the macro (two circuit faults, one that moves the model, one in the sequencer
 and one that narrows the drawn core's quad strap) were each caught.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| 4f0 output into 50 ohms at 76, 78.5 and 81 GHz, extracted core | at least -8 | -2.8108 | dBm | slow_hot fin=19e9 | -2.8108 | 5.614 | met on the schematic |
-| f0, 2f0, 3f0 and 5f0 each below 4f0, extracted core | at least 20 | 26.723 | dBc | slow fin=20.25e9 | 26.723 | 99.854 | met on the schematic |
-| f0, 2f0, 3f0 and 5f0 each below 4f0 at 78.5 GHz, under mismatch | at least 20 | 31.716 | dBc | typical fin=19.625e9 sample 10 | 31.716 | 77.764 | met on the schematic |
-| DC power from every supply, driven, at 78.5 GHz | at most 60 | 55.797 | mW | typical fin=19.625e9 | 55.797 | 55.797 | met on the schematic |
-| current from every supply in power-down, sequencer clocked, drive on, reference current off | at most 5 | 3.0832 | uA | fast | 3.0832 | 3.0832 | met on the schematic |
-| from enable until 4f0 stays within 1 dB and 10 degrees of an always-on run, with the sequencer | at most 20 | 10.803 | ns | slow | 8.2548 | 10.803 | met on the schematic |
-| whole macro with the sequencer, woken from power-down, 4f0 at 78.5 GHz | at least -8 | 4.8376 | dBm | typical | 4.8376 | 4.8447 | met on the schematic |
-| whole macro with the sequencer, woken from power-down, 4f0 at 78.5 GHz | at least -8 | -2.3563 | dBm | slow_hot | -2.3563 | 4.8447 | met on the schematic |
-| spot noise at 1 MHz at each bias and Vtune node | at most 15 | 11.889 | nV/rtHz | fast | 3.6404 | 11.889 | met on the schematic |
-| Verilog-A model against the extracted transistors, 4f0 output at 78.5 GHz | at most 1 | 0.50544 | dB | slow_hot | 0.065752 | 0.50544 | met on the schematic |
+| 4f0 output into 50 ohms at 76, 78.5 and 81 GHz, extracted core | at least -8 | -2.8187 | dBm | slow_hot fin=19e9 | -2.8187 | 5.5867 | met on the schematic |
+| f0, 2f0, 3f0 and 5f0 each below 4f0, extracted core | at least 20 | 29.944 | dBc | slow fin=20.25e9 | 29.944 | 97.018 | met on the schematic |
+| f0, 2f0, 3f0 and 5f0 each below 4f0 at 78.5 GHz, under mismatch | at least 20 | 31.719 | dBc | typical fin=19.625e9 sample 10 | 31.719 | 75.692 | met on the schematic |
+| DC power from every supply, driven, at 78.5 GHz | at most 60 | 55.659 | mW | typical fin=19.625e9 | 55.659 | 55.659 | met on the schematic |
+| current from every supply in power-down, sequencer clocked, drive on, reference current off | at most 5 | 2.4194 | uA | fast | 2.4194 | 2.4194 | met on the schematic |
+| from enable until 4f0 stays within 1 dB and 10 degrees of an always-on run, with the sequencer | at most 20 | 10.344 | ns | fast | 7.8981 | 10.344 | met on the schematic |
+| whole macro with the sequencer, woken from power-down, 4f0 at 78.5 GHz | at least -8 | 4.8029 | dBm | typical | 4.8029 | 4.8111 | met on the schematic |
+| whole macro with the sequencer, woken from power-down, 4f0 at 78.5 GHz | at least -8 | -2.3641 | dBm | slow_hot | -2.3641 | 4.8111 | met on the schematic |
+| spot noise at 1 MHz at each bias and Vtune node | at most 15 | 12.059 | nV/rtHz | slow_hot | 3.6416 | 12.059 | met on the schematic |
+| Verilog-A model against the extracted transistors, 4f0 output at 78.5 GHz | at most 1 | 0.50528 | dB | slow_hot | 0.10651 | 0.50528 | met on the schematic |
 | self-checking bench of the wake-up sequencer in Icarus | at most 0 | 0 |  | typical | 0 | 0 | met |
 | outputs that are unknown after reset in Icarus | at most 0 | 0 |  | typical | 0 | 0 | met |
 | violations after detailed routing in the stock OpenROAD flow | at most 0 | 0 |  | typical | 0 | 0 | met |
 | setup slack at the slow and fast library corners with 5% derate | at least 0 | 1.0121 | ns | typical | 1.0121 | 1.5878 | met |
 | hold slack at the slow and fast library corners with 5% derate | at least 0 | 0.1236 | ns | typical | 0.1236 | 0.2924 | met |
-| 4f0 output power over DC power at 78.5 GHz | at least 0.5 | 5.4775 | % | typical fin=19.625e9 | 5.4775 | 5.4775 | met on the schematic (stretch) |
-| added phase noise at 1 MHz offset, estimated from bias-node noise | at most -150 | -146.23 | dBc/Hz | typical | -146.23 | -146.23 | missed on the schematic (stretch) |
-| most negative base-emitter voltage of every npn over the power-down edge and hold | at least -0.5 | -0.24954 | V | slow | -0.24954 | 0.72449 | met on the schematic |
-| from enable falling until the current from every supply stays within 5 uA of its settled value | at most 15 | 9.8864 | ns | slow_hot | 2.9204 | 9.8864 | met on the schematic |
-| the model's own 4f0 at 78.5 GHz from 0 dBm | at least -8 | -2.836 | dBm | slow_hot | -2.836 | 4.7088 | met on the schematic |
-| the model's own 4f0 at 78.5 GHz from 0 dBm, at typical, where the model's planted fault is judged | at least -8 | 4.7088 | dBm | typical | 4.7088 | 4.7088 | met on the schematic |
-| ready rises no earlier than 4f0 has settled, for both enable phases | at least 0 | 9.3353 | ns | slow | 9.3353 | 14.232 | met on the schematic |
-| f0, 2f0, 3f0 and 5f0 each at least 26 dBc below 4f0 where the trim code is chosen | at least 26 | 42.671 | dBc | typical fin=19.625e9 | 42.671 | 68.921 | met on the schematic |
-| 4f0 power of the last two harmonic windows agree, so the stack has settled thermally | at most 0.1 | 0.0084727 | dB | slow_hot fin=19.625e9 | 0.00043018 | 0.0084727 | met on the schematic |
-| 4f0 phase of the last two harmonic windows agree | at most 1 | 0.082039 | deg | slow_hot fin=19.625e9 | 0.040664 | 0.082039 | met on the schematic |
-| each bias driver's headroom to both rails | at least 0.3 | 0.31557 | V | fast | 0.31557 | 1.392 | met on the schematic |
-| DC collector-emitter voltage of each level of the stack and the buffer, Q1 to Q7 | at most 1.5 | 1.3623 | V | slow | 0.60835 | 1.3623 | met on the schematic |
-| DC collector-emitter voltage of the input pair Q1/Q2, drive off | at least 0.6 | 0.60835 | V | slow | 0.60835 | 0.92666 | met on the schematic |
-| VCE of each replica sink and, with fast charge held on, of its copy's sink | at least 0.3 | 0.42698 | V | slow | 0.42698 | 1.58 | met on the schematic |
-| each fast-charged filter node 20 ns after enable against the always-on run, both enable phases | at most 3 | 5.4243 | mV | slow_hot | 0.047301 | 5.4243 | missed on the schematic |
-| woken 4f0 power at the end of the record against the always-on run, both enable phases | at most 0.1 | 0.030691 | dB | slow | 0.00019011 | 0.030691 | met on the schematic |
-| woken 4f0 phase at the end of the record against the always-on run, both enable phases | at most 1 | 0.89495 | deg | slow | 0.02501 | 0.89495 | met on the schematic |
-| current from every supply in power-down, with 20% margin on the specification's limit | at most 4 | 3.0832 | uA | fast | 3.0832 | 3.0832 | met on the schematic |
-| least VCE of Q1/Q2 under drive, after thermal settling | at least 0.4 | 0.46026 | V | slow_hot fin=20.25e9 | 0.46026 | 0.75327 | met on the schematic |
-| least VCE of Q3 to Q7 under drive, after thermal settling | at least 0.3 | 0.28927 | V | typical fin=20.25e9 | 0.28927 | 1.1408 | missed on the schematic |
-| greatest VCE of every level under drive, after thermal settling | at most 2.5 | 1.8628 | V | fast fin=20.25e9 | 0.62544 | 1.8628 | met on the schematic |
+| 4f0 output power over DC power at 78.5 GHz | at least 0.5 | 5.4484 | % | typical fin=19.625e9 | 5.4484 | 5.4484 | met on the schematic (stretch) |
+| added phase noise at 1 MHz offset, estimated from bias-node noise | at most -150 | -146.13 | dBc/Hz | typical | -146.13 | -146.13 | missed on the schematic (stretch) |
+| most negative base-emitter voltage of every npn over the power-down edge and hold | at least -0.5 | -0.24962 | V | slow_hot | -0.24962 | 0.7124 | met on the schematic |
+| from enable falling until the current from every supply stays within 5 uA of its settled value | at most 15 | 11.758 | ns | slow_hot | 2.9211 | 11.758 | met on the schematic |
+| the model's own 4f0 at 78.5 GHz from 0 dBm | at least -8 | -2.8392 | dBm | slow_hot | -2.8392 | 4.6762 | met on the schematic |
+| the model's own 4f0 at 78.5 GHz from 0 dBm, at typical, where the model's planted fault is judged | at least -8 | 4.6762 | dBm | typical | 4.6762 | 4.6762 | met on the schematic |
+| ready rises no earlier than 4f0 has settled, for both enable phases | at least 0 | 9.7523 | ns | fast | 9.7523 | 14.559 | met on the schematic |
+| f0, 2f0, 3f0 and 5f0 each at least 26 dBc below 4f0 where the trim code is chosen | at least 26 | 46.294 | dBc | typical fin=19.625e9 | 46.294 | 69.273 | met on the schematic |
+| 4f0 power of the last two harmonic windows agree, so the stack has settled thermally | at most 0.1 | 0.0085026 | dB | slow_hot fin=19.625e9 | 0.00020132 | 0.0085026 | met on the schematic |
+| 4f0 phase of the last two harmonic windows agree | at most 1 | 0.081935 | deg | slow_hot fin=19.625e9 | 0.038643 | 0.081935 | met on the schematic |
+| each bias driver's headroom to both rails | at least 0.3 | 0.30723 | V | fast | 0.30723 | 1.3792 | met on the schematic |
+| DC collector-emitter voltage of each level of the stack and the buffer, Q1 to Q7 | at most 1.5 | 1.3628 | V | slow | 0.60395 | 1.3628 | met on the schematic |
+| DC collector-emitter voltage of the input pair Q1/Q2, drive off | at least 0.6 | 0.60395 | V | slow | 0.60395 | 0.94093 | met on the schematic |
+| VCE of each replica sink and, with fast charge held on, of its copy's sink | at least 0.3 | 0.42201 | V | slow | 0.42201 | 1.6089 | met on the schematic |
+| each fast-charged filter node 20 ns after enable against the always-on run, both enable phases | at most 3 | 5.1042 | mV | slow_hot | 0.099752 | 5.1042 | missed on the schematic |
+| woken 4f0 power at the end of the record against the always-on run, both enable phases | at most 0.1 | 0.083303 | dB | fast | 7.4037e-05 | 0.083303 | met on the schematic |
+| woken 4f0 phase at the end of the record against the always-on run, both enable phases | at most 1 | 0.80174 | deg | slow | 0.013282 | 0.80174 | met on the schematic |
+| current from every supply in power-down, with 20% margin on the specification's limit | at most 4 | 2.4194 | uA | fast | 2.4194 | 2.4194 | met on the schematic |
+| current from every supply 20 to 25 ns after enable falls from the biased state, with the iref pin's capacitance swept, reference off, drive off | at most 5 | 1.5777 | uA | fast cpin=1p | 0.53161 | 1.5777 | met on the schematic |
+| from enable until 4f0 stays within 1 dB and 10 degrees of an always-on run, woken by the sequencer after a settled frame and 10 ns of power-down, 100 fF on the iref pin | at most 20 | 8.2038 | ns | typical | 6.5732 | 8.2038 | met on the schematic |
+| least VCE of Q1/Q2 under drive, after thermal settling | at least 0.4 | 0.45677 | V | slow fin=20.25e9 | 0.45677 | 0.76719 | met on the schematic |
+| least VCE of Q3 to Q7 under drive, after thermal settling | at least 0.3 | 0.28984 | V | typical fin=20.25e9 | 0.28984 | 1.1387 | missed on the schematic |
+| greatest VCE of every level under drive, after thermal settling | at most 2.5 | 1.8555 | V | fast fin=20.25e9 | 0.62108 | 1.8555 | met on the schematic |
 | Edwards-Sinsky mu of the interstage, buffer and output network from quad to rf_out, 1 to 240 GHz, biased macro | at least 1 | 1.0014 |  | fast | 1.0014 | 1.0024 | met on the schematic |
 | impedance of the 2f0 trap at quad at 38, 39.25 and 40.5 GHz | at most 8.7 | 6.7708 | ohm | slow_hot | 3.1016 | 6.7708 | met |
-| emitter 2f0 phase moved from the chosen trim code down to code 0 | at least 10 | 25.669 | deg | typical | 25.669 | 25.669 | met on the schematic |
-| emitter 2f0 phase moved from the chosen trim code up to code 31 | at least 10 | 23.869 | deg | typical | 23.869 | 23.869 | met on the schematic |
-| worst DC current over half the kit's current-density limit in the drawn core's wires and vias, driven | at most 1 | 0.8129 |  | fast | 0.005423 | 0.8129 | met on the schematic |
+| emitter 2f0 phase moved from the chosen trim code down to code 0 | at least 10 | 24.613 | deg | typical | 24.613 | 24.613 | met on the schematic |
+| emitter 2f0 phase moved from the chosen trim code up to code 31 | at least 10 | 24.697 | deg | typical | 24.697 | 24.697 | met on the schematic |
+| worst DC current over half the kit's current-density limit in the drawn core's wires and vias, driven | at most 1 | 0.7817 |  | fast | 0.005306 | 0.7817 | met on the schematic |
 
 `signoff/stack_core.toml`, the drawn core alone (DRC with zero errors in the kit's deck, LVS
 matched, capacitance-only extraction, the planted layout fault caught), ended `SIGNOFF PASS`:
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| 4f0 output into 50 ohms at 78.5 GHz, with the drawn core extracted | at least -8 | -2.3268 | dBm | slow_hot fin=19.625e9 | -2.3268 | 4.8519 | met |
+| 4f0 output into 50 ohms at 78.5 GHz, with the drawn core extracted | at least -8 | -2.3304 | dBm | slow_hot fin=19.625e9 | -2.3304 | 4.818 | met |
 
 The crossings of the specification's ranges (fast and hot at 2.7 V, passives against
 transistors) were run once outside CI; their figures are in the design notes.

@@ -48,8 +48,8 @@ networks are lumped models with inductor Q of 12 and balun coupling of 0.75.
 
 ## Results
 
-The figures come from the clean-clone CI run of 23 December 2026 (`.ci/run`, `signoff run
-signoff/korwa.toml` and `signoff run signoff/stack_core.toml` on commit e830460). In every
+The figures come from the clean-clone CI run of 24 December 2026 (`.ci/run`, `signoff run
+signoff/korwa.toml` and `signoff run signoff/stack_core.toml` on commit 2481696). In every
 transistor row the stacked doubler core is its capacitance-only extraction from the drawn
 layout and the other blocks are their transistor schematics with estimated wire loads. The
 sequencer is its RTL in co-simulation in the wake-up runs and its synthesised netlist on the
@@ -57,24 +57,24 @@ kit's cells in the power-down runs.
 
 | Row | Limit | Worst | Where | From |
 |---|---|---|---|---|
-| 4f0 output at 76, 78.5 and 81 GHz | at least -8 dBm | -2.81 dBm | slow_hot, 76 GHz | transistors |
-| f0, 2f0, 3f0, 5f0 below 4f0 | at least 20 dBc | 26.7 dBc | slow, 81 GHz | transistors |
+| 4f0 output at 76, 78.5 and 81 GHz | at least -8 dBm | -2.82 dBm | slow_hot, 76 GHz | transistors |
+| f0, 2f0, 3f0, 5f0 below 4f0 | at least 20 dBc | 29.9 dBc | slow, 81 GHz | transistors |
 | the same under mismatch, 10 samples | at least 20 dBc | 31.7 dBc | typical, 78.5 GHz | transistors |
-| DC power, driven | at most 60 mW | 55.8 mW | typical, 78.5 GHz | transistors |
-| power-down current, every supply, sequencer clocked | at most 5 uA | 3.08 uA | fast | transistors and cells |
-| wake-up, 4f0 within 1 dB and 10 deg | at most 20 ns | 10.8 ns | slow | transistors and RTL |
+| DC power, driven | at most 60 mW | 55.7 mW | typical, 78.5 GHz | transistors |
+| power-down current, every supply, sequencer clocked | at most 5 uA | 2.42 uA | fast | transistors and cells |
+| wake-up, 4f0 within 1 dB and 10 deg | at most 20 ns | 10.3 ns | fast | transistors and RTL |
 | 4f0 woken from power-down | at least -8 dBm | -2.36 dBm | slow_hot | transistors and RTL |
-| spot noise at each bias and Vtune node, 1 MHz | at most 15 nV/rtHz | 11.9 nV/rtHz | fast | transistors |
+| spot noise at each bias and Vtune node, 1 MHz | at most 15 nV/rtHz | 12.1 nV/rtHz | slow_hot | transistors |
 | model against transistors, 4f0 at 78.5 GHz | at most 1 dB | 0.51 dB | slow_hot | model and transistors |
 | sequencer self-checking bench | 0 failures | 0 | | RTL |
 | unknown outputs after reset | 0 | 0 | | synthesised netlist |
 | routed sequencer, DRC violations | 0 | 0 | | routed block |
 | setup slack, slow and fast libraries, 5% derate | at least 0 ns | 1.01 ns | slow library | routed block |
 | hold slack, slow and fast libraries, 5% derate | at least 0 ns | 0.12 ns | fast library | routed block |
-| efficiency, Pout/PDC (stretch) | at least 0.5% | 5.5% | typical | transistors |
-| added phase noise at 1 MHz (stretch) | below -150 dBc/Hz | -146.2 dBc/Hz, missed | typical | estimate from .noise |
+| efficiency, Pout/PDC (stretch) | at least 0.5% | 5.4% | typical | transistors |
+| added phase noise at 1 MHz (stretch) | below -150 dBc/Hz | -146.1 dBc/Hz, missed | typical | estimate from .noise |
 
-At typical and 78.5 GHz the output is +4.9 dBm for 55.8 mW from both supplies. The drawn core
+At typical and 78.5 GHz the output is +4.8 dBm for 55.7 mW from both supplies. The drawn core
 alone, with the other blocks as schematics, gives at least -2.33 dBm at 78.5 GHz at every corner
 (`signoff/stack_core.toml`, which also holds its DRC and LVS). The full table, with the
 project's own rows on headroom, stability, the 2f0 trap and thermal settling, is in the README.
@@ -95,12 +95,12 @@ seventh. Enable falling, or reset, clears every flop and drops all three outputs
 | bias_en and fast_charge | with enable | at once | |
 | synchroniser release | 7.5 ns | 2.5 to 5.0 ns | |
 | end of fast charge | 12.5 ns | 10.0 to 12.5 ns | 10.1 to 12.5 ns |
-| 4f0 within 1 dB and 10 deg of the always-on run | 20 ns | | 8.3 to 11.0 ns |
-| ready | after settling, 22.5 ns | 20.0 to 22.5 ns | 20.1 to 22.5 ns, at least 9.1 ns after settling |
+| 4f0 within 1 dB and 10 deg of the always-on run | 20 ns | | 7.9 to 10.3 ns |
+| ready | after settling, 22.5 ns | 20.0 to 22.5 ns | 20.1 to 22.5 ns, at least 9.75 ns after settling |
 
 The transistor column comes from the wake-up bench (whole macro, RTL in co-simulation) with
 enable 0.1 ns after and 0.05 ns before a rising clock edge, which are the longest and shortest
-synchroniser delays. The plot shows the slow corner, where 4f0 settles last.
+synchroniser delays. The plot shows the slow corner.
 
 ![Wake-up at the slow corner](wakeup.png)
 
@@ -108,9 +108,10 @@ synchroniser delays. The plot shows the slow corner, where 4f0 settles last.
 
 Vtune is set by five static trim pins. The code is chosen once at typical and 27 C by the trim
 search (`make trim`, table in `doc/trim_search.txt`), which picks the code with the best output
-rejection with a floor on 4f0, and is held at every corner and frequency. Code 16 puts the
-2f0 residual at quad at 0.18 mV. From code 16 the emitter 2f0 phase moves 21.5 deg down to
-code 0 and 19.5 deg up to code 31, against the 10 deg each way that the trim needs.
+rejection with a floor on 4f0, and is held at every corner and frequency. Code 15 puts the
+2f0 residual at quad at 0.08 mV. From code 15 the emitter 2f0 phase moves 18.5 deg down to
+code 0 and 17.2 deg up to code 31 in the search, and 24.6 and 24.7 deg in the trim bench on the
+extracted core, against the 10 deg each way that the trim needs.
 
 ## Power-down
 
@@ -119,21 +120,29 @@ are discharged, iref is off, and the sequencer's clock is stopped at its root by
 while the drive stays on. Every supply is counted, and the clock runs at 400 MHz into the
 synthesised sequencer. The bench runs the sequencer on the kit's cells first, with the output
 buffers' inputs as its load, and then the macro with the drive on and its buffers fed with the
-sequencer's outputs; the supply currents of the two runs add.
+sequencer's outputs; the supply currents of the two runs add. The iref pin carries 1 pF to
+ground, its pad's, protection's and reference output's capacitance, and holds only its own
+charge once the reference current leaves with enable.
 
 | Corner | From VCC | From vddd, sequencer | From vddd, macro | Total | Entry after enable falls |
 |---|---|---|---|---|---|
-| typical | 1.15 uA | 0.05 uA | 0.002 uA | 1.20 uA | 8.5 ns |
-| slow | 0.86 uA | 0.02 uA | 0.0005 uA | 0.88 uA | 8.6 ns |
-| slow_hot | 2.30 uA | 0.08 uA | 0.007 uA | 2.38 uA | 9.9 ns |
-| fast | 2.05 uA | 0.78 uA | 0.25 uA | 3.08 uA | 9.0 ns |
+| typical | 0.76 uA | 0.04 uA | 0.014 uA | 0.81 uA | 9.0 ns |
+| slow | 0.57 uA | 0.01 uA | 0.006 uA | 0.59 uA | 9.6 ns |
+| slow_hot | 1.19 uA | 0.07 uA | 0.023 uA | 1.28 uA | 11.8 ns |
+| fast | 1.37 uA | 0.77 uA | 0.28 uA | 2.42 uA | 9.7 ns |
 
-The current is read over the last 5 ns of a 22 ns record, where the VCC current is still
-falling slowly: at fast, the same circuit read 1.44 uA from VCC over the last 10 ns of a 30 ns
-record. The vddd current at fast is mostly the sequencer cells' leakage at 125 C.
+The current is read over the last 5 ns of a 28.2 ns record, from 20 ns after enable falls. The
+vddd current at fast is mostly the sequencer cells' leakage at 125 C.
 
-No npn sees more than 0.25 V of reverse base-emitter voltage on the power-down edge or in the
-hold (project row, at most 0.5 V).
+The pin's capacitance does not change the power-down state: with none, 10 fF, 30 fF, 100 fF or
+1 pF on the pin (project row, drive off, every supply 20 to 25 ns after enable falls) the
+current is at most 1.58 uA at fast, 0.77 uA at typical, 0.57 uA at slow and 1.20 uA at
+slow_hot. Woken by the sequencer after a settled frame and 10 ns of power-down with 100 fF on
+the pin, 4f0 is within 1 dB and 10 deg of the always-on run 6.6 ns after enable at fast
+and 8.2 ns at typical (limit 20 ns).
+
+No npn sees more than 0.25 V of reverse base-emitter voltage on the power-down edge or in
+the hold (project row, at most 0.5 V).
 
 ## Model and sweeps
 
@@ -147,16 +156,19 @@ a fit point.
 
 | Corner | Model 4f0 | Transistors 4f0 | Difference |
 |---|---|---|---|
-| typical | 4.03 dBm | 4.16 dBm | 0.12 dB |
-| slow | 0.61 dBm | 0.72 dBm | 0.10 dB |
-| slow_hot | -3.10 dBm | -2.64 dBm | 0.46 dB |
-| fast | 3.64 dBm | 3.75 dBm | 0.11 dB |
+| typical | 4.68 dBm | 4.82 dBm | 0.14 dB |
+| slow | 1.08 dBm | 1.18 dBm | 0.11 dB |
+| slow_hot | -2.84 dBm | -2.33 dBm | 0.51 dB |
+| fast | 3.95 dBm | 4.06 dBm | 0.12 dB |
 
-The sweeps (`make model-sweeps`, `doc/model_sweeps.md`) run the fitted model at each corner
+The sweeps (`make model-sweeps`, `doc/model_sweeps.md`, run on 24 December 2026 on commit
+2481696) run the fitted model at each corner
 over input power from -10 to +6 dBm at 78.5 GHz and over 19 to 20.25 GHz at 0 dBm. Against
-the transistors, the model's 4f0 stays within 0.1 dB at the fit drives and within 1 dB at the
-band edges. At 0 dBm and 78.5 GHz its unwanted harmonics lie within 4.2 dB of the whole
-macro's. They are fitted at 78.5 GHz against drive, so over frequency they follow drive alone and sit up to 13 dB from the whole macro's at the band edges.
+the transistors, the model's 4f0 stays within 0.1 dB at the fit drives and within 1.5 dB at the
+band edges. At 0 dBm and 78.5 GHz its unwanted harmonics lie within 7.6 dB of the whole
+macro's (f0 at slow, 74 dBc below 4f0). They are fitted at 78.5 GHz against drive, so over
+frequency they follow drive alone and sit up to 23.5 dB from the whole macro's at the band
+edges.
 
 ![4f0 against input power](model_power_sweep.png)
 
@@ -178,8 +190,8 @@ ends, so neither emitter net runs under the quad strap.
 
 | Item | Limit | Figure | Where |
 |---|---|---|---|
-| worst current over half the kit's limit | at most 1 | 0.81 | fast, e5's Metal5 at its join (CI run of e830460) |
-| the same | at most 1 | 0.53 | slow_hot (same run) |
+| worst current over half the kit's limit | at most 1 | 0.78 | fast, e5's Metal5 at its join (CI run of 2481696) |
+| the same | at most 1 | 0.52 | slow_hot (same run) |
 | emitter potential spread among parallel units | | 0.35 mV | fast, gnd (e4 0.12 mV, e5 0.12 mV) |
 
 ![Drawn stacked doubler core](stack_core.png)

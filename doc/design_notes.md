@@ -377,33 +377,33 @@ once, on the axis, which took them from 7.3 to 4.8 fF. The extraction (capacitan
 
 ## Crossings
 
-Outside CI, the operating-point and harmonics benches (78.5 GHz) and the noise and power-down
-benches ran once at the crossings that the specification's ranges allow, on the schematic
-netlists with the kit's model sections swapped in the decks that signoff wrote at typical
-(a script outside the project; the runs are not repeated by CI). The slow corner is already
-slow and cold.
+Outside CI, the operating-point and harmonics benches (78.5 GHz) ran at the crossings that the
+specification's ranges allow, on the decks that signoff wrote at typical with the kit's model
+sections, temperature and supplies swapped (a script outside the project; the runs are not
+repeated by CI). The HBT sections follow the MOS ones; with the HBT sections following the
+passives instead, the headroom figures moved by at most 0.7 mV. The slow corner is already slow
+and cold. The figures are from the generator of the section Power-down with charge on the iref
+pin, at code 15, with the drawn core extracted, before the helper's collector decoupling, which
+moves no operating point.
 
 | Crossing | 4f0 | Worst rejection | DC power | Least bias headroom | Least Q1/Q2 VCE |
 |---|---|---|---|---|---|
-| ff, bcs passives, 125 C, 2.7 V | 3.06 dBm | 33.2 dBc (2f0) | 46.9 mW | 0.302 V | 0.76 V |
-| tt, wcs passives, 27 C, 2.85 V | 4.46 dBm | 43.0 dBc (2f0) | 55.4 mW | 0.350 V | 0.73 V |
-| ff, wcs passives, 125 C, 3.0 V | 4.94 dBm | 40.7 dBc (2f0) | 59.6 mW | 0.375 V | 0.84 V |
-| ss, bcs passives, -40 C, 2.7 V | 1.36 dBm | 37.0 dBc (2f0) | 44.2 mW | 0.285 V | 0.68 V |
-| ss, bcs passives, 125 C, 2.7 V | -3.74 dBm | 34.4 dBc (2f0) | 33.5 mW | 0.307 V | 0.74 V |
+| ff, bcs passives, 125 C, 2.7 V | 3.59 dBm | 32.3 dBc (2f0) | 47.6 mW | 0.301 V | 0.76 V |
+| tt, wcs passives, 27 C, 2.85 V | 4.90 dBm | 52.9 dBc (5f0) | 56.4 mW | 0.355 V | 0.72 V |
+| ff, wcs passives, 125 C, 3.0 V | 5.26 dBm | 42.2 dBc (2f0) | 59.8 mW | 0.369 V | 0.86 V |
+| ss, bcs passives, -40 C, 2.7 V | 1.95 dBm | 41.4 dBc (2f0) | 45.0 mW | 0.292 V | 0.68 V |
+| ss, bcs passives, 125 C, 2.7 V | -2.99 dBm | 33.6 dBc (2f0) | 33.4 mW | 0.306 V | 0.74 V |
 
-The harmonics figures come from the netlist before the last change of vb_cb (see the
-bias generator's notes); the headroom and VCE columns come after it. Every row of the
-specification holds at every crossing. The project's headroom row (0.3 V) misses at ss with
-bcs passives and -40 C, where Vtune sits 15 mV above vb_cb and 0.285 V below VCC; it is on the
-pending list. Three changes were simulated at that crossing with the operating-point bench
-(the deck of the slow corner with the passives swapped to bcs): the vb_cb and Vtune follower
+Every row of the specification holds at every crossing. The project's headroom row (0.3 V)
+misses at ss with bcs passives and -40 C, where Vtune sits 0.292 V below VCC and vb_cb 0.301 V;
+it is on the pending list. On an earlier bias, with Vtune 0.285 V below VCC there, three changes
+were simulated at that crossing with the operating-point bench: the vb_cb and Vtune follower
 feeds at 25 um, the quarter density of the reference (Vtune 0.294 V below VCC, vb_cb 0.317 V);
 a 6% larger vb_cb reference drop with its copy (0.290 V, 0.310 V); and trim code 15 in place of
-16 (0.291 V, 0.300 V). None reaches 0.3 V alone. The first two together would add about 15 mV
-and land near 0.300 V; each moves vb_cb, Vtune and the Q4/Q5 split at every corner, so neither
-was taken without running the whole bias chain, the trim search and the harmonic rows again. The noise at 1 MHz stayed at or under 11.5 nV/rtHz at every crossing. The
-power-down bench ran at the three hot crossings, where the leakage is largest: 1.3 to 1.6 uA
-from every supply, entry within 9.5 to 10.0 ns, and no base-emitter junction below -0.25 V.
+16 (0.291 V, 0.300 V). None reached 0.3 V alone. The noise and power-down benches were run at
+the crossings on an earlier generator (1 MHz noise at or under 11.5 nV/rtHz; power-down at the
+three hot crossings 1.3 to 1.6 uA, entry within 9.5 to 10.0 ns, no base-emitter junction below
+-0.25 V) and not again on this one.
 
 ## CPU time
 
@@ -753,3 +753,102 @@ and 230 CPU-min, so the CPU time grows by about 7% on a loaded machine. No CPU t
 back in the wake-up bench yet. Moving its enable edge from 3.01 to about 1.01 ns would save
 about 4 CPU-min, and was not made, because the woken 4f0 phase row already reads 0.895 deg
 against its 1 deg limit at slow and the earlier start could move it.
+
+## Power-down with charge on the iref pin
+
+- **The latch.** The power-down bench fed iref from an ideal current source with nothing else on
+  the pin, so the pin followed the mirror rail down within half a nanosecond of entry and the
+  bench read the low state. With capacitance on the pin (the powerdown_pin bench: biased, enable
+  falling through the kit buffer, iref leaving with it, drive off, every supply read 20 to 25 ns
+  after entry) the generator before this change drew 1.54 uA at fast with none or 10 fF, 525 uA
+  with 30 or 100 fF and 547 uA with 1 pF, the pin held at 1.17 to 1.21 V; with 1 pF, 391 uA at
+  typical, 247 uA at slow and 196 uA at slow_hot. The power-down bench with 1 pF on the pin read
+  547.7 uA at fast, entry 18.7 ns. Woken by the sequencer after a settled frame and 10 ns of that
+  state (100 fF on the pin), 4f0 settled in 12.69 ns at fast, with 523.6 uA from VCC just before
+  enable returned; that row met even then.
+- **Cause.** The mirror's beta helper xq_help had its collector on VCC, 2.27 V of VCE at fast,
+  beyond BVCEO: biased, avalanche drove 2.3 uA out of its base. When pd_n pulled the rail down
+  while the pin's charge held iref up, the helper conducted from VCC into the rail and its
+  avalanche current kept the pin up against xm_iref_off. With the helper's collector opened in
+  power-down (below) the same runs read the low state, which confirms the path.
+- **Fix.** The helper's collector hangs from an NMOS follower (4/0.45 um) on the VCC-level enable
+  en_v. Biased, the helper's VCE is 0.49 V at slow, 0.77 V at typical, 0.65 V at slow_hot and
+  1.11 V at fast (the dc bench's operating point), out of avalanche; in power-down the follower's
+  gate is low, so the helper has no collector supply. Mending the helper rather than the pin's
+  pull-down also takes it under the kit's BVCEO in every biased state.
+- **Collector decoupling.** With only the follower and 5 fF on the collector, the wake-up bench
+  at slow read the woken 4f0 phase 1.64 deg off the always-on run at the end of the record
+  (row limit 1 deg; 0.89 deg before the change, same bench). Runs of the after_edge deck with the
+  rail, the collector and en_v saved showed the cause 19.5 ns after enable, when the fast-charge
+  copies let go of the rail: the collector fell 0.45 V, the rail 67 mV, and the DAC sinks and the
+  vb_ce reference's mirror carried the dip into Vtune (+5 mV) and gf_ce (-4.8 mV), which took
+  most of the record to recover. Three collectors were simulated at slow (same deck, woken
+  phase at the end against the always-on run): 1 pF of MIM on the 4 um follower, 0.64 deg (rail
+  dip 11 mV); a 16 um follower with 0.5 pF, 0.63 deg; an 8 um follower with 1 pF, 0.62 deg. The
+  first is kept, since it leaves every operating point as it was.
+- **What the avalanche had hidden.** Without the helper's avalanche current the reference's
+  collector no longer gets 2.3 uA extra at fast, and every sink there carries about 5% less
+  (idle 10.43 to 9.94 mA from VCC, dc bench at code 16). The VCC-referred biases rose with it:
+  Vtune's headroom at fast fell from 0.3156 to 0.3023 V, at the crossing of fast transistors and
+  bcs passives at 125 C and 2.7 V from 0.302 to 0.296 V, and at the listed crossing (slow, bcs,
+  -40 C) from 0.2851 to 0.2843 V; Q3's DC VCE at typical fell from 0.9693 to 0.9684 V, which
+  would have moved the listed driven_vce_least miss. The operating-point deck at the four corners
+  and five crossings (the script of the crossings below) measured each knob alone: 1% on the
+  reference's resistor gave 1.9 to 2.4 mV of Vtune headroom, +0.7 mV of Q3 VCE at typical and
+  -3.6 mV of Q1/Q2 VCE at slow; 2% on the vb_cb resistor and its copy gave 1.6 to 2.0 mV of
+  Vtune headroom and -2.6 mV of Q3 VCE; 0.93% off vb_cas's lower resistor and its copy gave
+  +3.2 mV of Q3 VCE and -2.6 mV of Q1/Q2 VCE at slow. 4% on the vb_cb pair left the operating
+  point at the fast and wcs crossing unsolved (NaN in a self-heating node). 2% on the reference's
+  resistor alone restored every crossing and Q3 (0.9698 V) but left Q1/Q2 0.602 V at slow.
+- **Trim code.** The trim search (`make trim`) on the mended generator chose code 15 where it had
+  chosen 16: worst output rejection 40.21 against 40.16 dBc, with the 2f0 residual at quad at
+  0.08 mV against 0.65 mV. At code 15 Vtune sits about 6 mV lower and Q3's DC VCE at typical
+  another 3.5 mV lower. The reference's resistor is now 0.5% longer than the units' ratio
+  (15.38 um) and vb_cas's lower resistor 1.2% shorter (105.7 um, its copy 105.1 um), and the
+  trim search, run again on that netlist, kept code 15. A wake-up run at slow at code 16 on this
+  generator read the same phase error as at code 15 (1.68 against 1.63 deg, before the collector
+  decoupling), so the code did not cause it. Operating-point bench, drive off, before the change
+  (code 16) and now (code 15); the crossings take the HBT sections with the MOS ones:
+
+  | Corner or crossing | Vtune headroom | vb_cb headroom | Q1/Q2 VCE | Q3 VCE |
+  |---|---|---|---|---|
+  | typical | 0.3201 to 0.3246 V | 0.3324 to 0.3306 V | 0.7635 to 0.7619 V | 0.9693 to 0.9693 V |
+  | slow | 0.3432 to 0.3524 V | 0.3591 to 0.3599 V | 0.6084 to 0.6040 V | 0.8818 to 0.8803 V |
+  | slow_hot | 0.3661 to 0.3681 V | 0.3841 to 0.3802 V | 0.6600 to 0.6616 V | 0.9707 to 0.9698 V |
+  | fast | 0.3156 to 0.3072 V | 0.3214 to 0.3082 V | 0.9267 to 0.9409 V | 1.0702 to 1.0682 V |
+  | ff, bcs, 125 C, 2.7 V | 0.3019 to 0.3011 V | 0.3141 to 0.3092 V | 0.7608 to 0.7638 V | 0.9510 to 0.9512 V |
+  | tt, wcs, 27 C, 2.85 V | 0.3495 to 0.3553 V | 0.3623 to 0.3607 V | 0.7253 to 0.7235 V | 0.9783 to 0.9776 V |
+  | ff, wcs, 125 C, 3.0 V | 0.3753 to 0.3697 V | 0.3820 to 0.3694 V | 0.8443 to 0.8572 V | 1.0933 to 1.0907 V |
+  | ss, bcs, -40 C, 2.7 V | 0.2850 to 0.2917 V | 0.3001 to 0.3006 V | 0.6821 to 0.6779 V | 0.8660 to 0.8660 V |
+  | ss, bcs, 125 C, 2.7 V | 0.3068 to 0.3064 V | 0.3247 to 0.3204 V | 0.7409 to 0.7432 V | 0.9484 to 0.9486 V |
+
+  The fast corner keeps 7 mV of the 0.3 V row where it kept 16 mV with the helper in avalanche,
+  and Q1/Q2 at slow 4 mV of the 0.6 V row where they kept 8 mV. At code 15 four of the DAC's
+  bits are set, and a set bit's emitter floats in power-down: before the collector decoupling
+  bit 1 saw 0.29 V of reverse base-emitter voltage at slow on the power-down edge; with it bit 2
+  sees 0.22 V there and Q1's 0.25 V stays the largest (project row, at most 0.5 V).
+- **Model fit at fast.** With the bias change, the model bench's buffer fit at fast passed under
+  the transistors' 4f0 at 3 dBm of drive (0.53 dB below it; the 4f0 peaks there and falls at
+  6 dBm), and the fit stopped, since the CB doubler's weights are found through the fitted
+  buffer. Where that happens the buffer is now fitted again with its ceiling held 2% above the
+  strongest 4f0; at fast the model then reads 0.115 dB from the transistors. At the other corners
+  the free fit clears the ceiling and is kept as before.
+- **Result.** In the clean-clone CI run on commit 2481696: power-down 2.42 uA at fast with 1 pF on
+  the pin (VCC 1.37 uA, entry 9.7 ns); the pin swept from none to 1 pF at most 1.58 uA at fast,
+  0.77 uA at typical, 0.57 uA at slow and 1.20 uA at slow_hot; woken after a settled frame,
+  6.57 ns at fast and 8.20 ns at typical; wake-up 7.9 to 10.3 ns, woken 4f0 phase at the end
+  at most 0.80 deg (slow); filter_charge_error at most 5.10 mV (slow_hot; 3.56 typical, 4.12
+  slow, 4.95 fast); driven_vce_least 0.2898 V; bias headroom 0.307 V at fast.
+- **Run time.** A whole `signoff run signoff/korwa.toml` on 8 cores with these benches, before
+  the collector decoupling and the longer time-outs, took 50 min and 330 CPU-min; in it the wake-up corners took 23 to 30 min
+  each and the typical one hit the 30 min time-out, and the fast power-down corner 25 min. The
+  same before_edge deck alone took 10.6 CPU-min. The wake-up and power-down benches now allow
+  60 min. The after-frame runs add about 10 CPU-min at each of fast and typical, the longer
+  power-down record about a quarter of that bench, and the pin sweep about 1 CPU-min a corner.
+  The clean-clone CI run on commit 2481696 (`.ci/run` on 8 cores with nothing else running,
+  timed by /usr/bin/time) exited 0 in 37.4 min with 264 CPU-min (15,759 s user, 74 s system),
+  against 30.6 min and 214 CPU-min before: `signoff/stack_core.toml` SIGNOFF PASS and
+  `signoff/korwa.toml` SIGNOFF OPEN with filter_charge_error (5.10 mV at slow_hot) and
+  driven_vce_least (0.2898 V at typical, 81 GHz) its only failures, both on the pending list. On
+  a machine of 2 cores that CPU time would not fit the 120 min that CI is given; the aim of
+  30 min is missed by 7 min here.
