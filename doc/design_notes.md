@@ -782,8 +782,9 @@ against its 1 deg limit at slow and the earlier start could move it.
   rail, the collector and en_v saved showed the cause 19.5 ns after enable, when the fast-charge
   copies let go of the rail: the collector fell 0.45 V, the rail 67 mV, and the DAC sinks and the
   vb_ce reference's mirror carried the dip into Vtune (+5 mV) and gf_ce (-4.8 mV), which took
-  most of the record to recover. Three collectors were simulated at slow (same deck, woken
-  phase at the end against the always-on run): 1 pF of MIM on the 4 um follower, 0.64 deg (rail
+  most of the record to recover. Three collectors were simulated at slow (same deck, on the
+  generator with only the helper changed, at code 16; woken phase at the end against the
+  always-on run): 1 pF of MIM on the 4 um follower, 0.64 deg (rail
   dip 11 mV); a 16 um follower with 0.5 pF, 0.63 deg; an 8 um follower with 1 pF, 0.62 deg. The
   first is kept, since it leaves every operating point as it was.
 - **What the avalanche had hidden.** Without the helper's avalanche current the reference's
