@@ -355,14 +355,15 @@ def fit(records, fin, networks, tau):
     strongest = np.max(np.abs(out4)) / (load * describing(CEILING_DRIVE)[0])
     floor = CEILING_MARGIN * strongest
     if np.prod(np.exp(solution.x)) <= strongest:
-        def held(logs):
-            return residual([logs[0], logs[1] - logs[0] + math.log(floor)])
+        # log gain and log(ceiling over floor), the second held at or above zero
+        def unheld(logs):
+            return np.array([logs[0], logs[1] - logs[0] + math.log(floor)])
 
-        gain0, saturation0 = np.exp(solution.x)
-        solution = least_squares(held, [math.log(gain0), 0.0], bounds=([-np.inf, 0.0], [np.inf, np.inf]))
+        solution = least_squares(lambda logs: residual(unheld(logs)), [solution.x[0], 0.0],
+                                 bounds=([-np.inf, 0.0], [np.inf, np.inf]))
         if not solution.success:
             raise FitError(f"buffer fit with its ceiling held failed: {solution.message}")
-        solution.x = np.array([solution.x[0], solution.x[1] - solution.x[0] + math.log(floor)])
+        solution.x = unheld(solution.x)
     gain, saturation = np.exp(solution.x)
     parameters["g_buffer"] = float(gain)
     parameters["v_saturation"] = float(saturation)

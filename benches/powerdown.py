@@ -16,7 +16,7 @@ import numpy as np
 
 ROOT = Path.cwd()
 sys.path.insert(0, str(ROOT))
-from measure import charge, entry_time, read_wrdata, running_mean, simplify  # noqa: E402
+from measure import charge, entry_time, pwl_source, read_wrdata, running_mean  # noqa: E402
 from tools.ngspice import inline, run, write_spiceinit  # noqa: E402
 
 F_IN = 19.625e9
@@ -86,10 +86,7 @@ def sequencer_outputs(record):
     """Voltage sources that replay the sequencer's outputs of the first run."""
     lines = ["* the sequencer's outputs from the first run, written by benches/powerdown.py"]
     for net in OUTPUTS:
-        values = record.column(f"v({net})")
-        kept = simplify(record.time, values, PWL_TOLERANCE)
-        points = " ".join(f"{record.time[i]:.6e} {values[i]:.6f}" for i in kept)
-        lines.append(f"v{net} {net} 0 pwl({points})")
+        lines.append(pwl_source(net, record.time, record.column(f"v({net})"), PWL_TOLERANCE))
     return "\n".join(lines) + "\n"
 
 

@@ -61,8 +61,7 @@ def main():
     record = read_wrdata(folder / "pin.txt")
     time = record.time
     supplies = charge(time, -(record.column("i(vvcc)") + record.column("i(vvddd)")) * 1e6)
-    end = T_OFF + READ_FROM + READ_FOR
-    mean = running_mean(time, supplies, READ_FOR, [end])[0]
+    mean = running_mean(time, supplies, READ_FOR, [T_STOP])[0]
     print(f"ipd_pin_ua = {mean:.6g}")
     print(f"iref_end_v = {record.column('v(iref)')[-1]:.6g}")
     print(f"nbias_end_v = {record.column('v(xdut.xbias.nbias)')[-1]:.6g}")

@@ -15,8 +15,8 @@ import numpy as np
 
 ROOT = Path.cwd()
 sys.path.insert(0, str(ROOT))
-from measure import (MeasurementError, charge, read_wrdata, running_mean, settle_time, settled_point,  # noqa: E402
-                     simplify, sliding_fourth, wrap_degrees)
+from measure import (MeasurementError, charge, pwl_source, read_wrdata, running_mean, settle_time,  # noqa: E402
+                     settled_point, sliding_fourth, wrap_degrees)
 from tools.ngspice import inline, run, write_spiceinit  # noqa: E402
 
 F_IN = 19.625e9
@@ -94,20 +94,20 @@ def simulate(folder, deck):
     return folder / f"{deck.stem}.txt"
 
 
-def frame_deck(folder, name, body, lines, saved):
+def frame_deck(folder, name, body, lines, saved, tran, macro):
+    """One run of the after-frame case; the macro's run includes the netlist and its RF options."""
     deck = folder / f"{name}.sp"
     deck.write_text("\n".join([
         f"Korwa wake-up after a frame, {name}",
         f".include {os.environ['SIGNOFF_HEADER']}",
-        *([f".include {os.environ['SIGNOFF_NETLIST']}"] if name == "frame" else []),
+        *([f".include {os.environ['SIGNOFF_NETLIST']}"] if macro else []),
         *inline(ROOT / body, ROOT)[1:-1],
         *lines,
         ".control",
         "set num_threads=1",
-        *(["set xtrtol=7"] if name == "frame" else []),
+        *(["set xtrtol=7"] if macro else []),
         f"save {' '.join(saved)}",
-        *(["tran 0.25p {:.6g} 0 0.25p".format(FRAME_STOP)] if name == "frame"
-          else ["tran 1p {:.6g} 0 2p".format(T_SHIFT + FRAME_STOP)]),
+        tran,
         "set wr_singlescale",
         "set wr_vecnames",
         f"wrdata {name}.txt {' '.join(saved)}",
@@ -121,7 +121,8 @@ def after_frame(folder):
     """The sequencer alone, then the macro from its biased state with the sequencer's outputs."""
     outputs = [f"v(xseq.{net})" for net in FRAME_OUTPUTS]
     deck = frame_deck(folder, "frame_sequencer", "benches/wakeup_frame_sequencer.sp",
-                      [f".param clk_delay={FRAME_CLK_DELAY:.6g}"], outputs)
+                      [f".param clk_delay={FRAME_CLK_DELAY:.6g}"], outputs,
+                      f"tran 1p {T_SHIFT + FRAME_STOP:.6g} 0 2p", macro=False)
     sequencer = read_wrdata(simulate(folder, deck))
     late = sequencer.time >= T_SHIFT
     time = np.concatenate([[0.0], sequencer.time[late] - T_SHIFT])
@@ -129,13 +130,24 @@ def after_frame(folder):
     for net, probe in zip(FRAME_OUTPUTS, outputs):
         values = np.concatenate([[np.interp(T_SHIFT, sequencer.time, sequencer.column(probe))],
                                  sequencer.column(probe)[late]])
-        kept = simplify(time, values, PWL_TOLERANCE)
-        points = " ".join(f"{time[i]:.6e} {values[i]:.6f}" for i in kept)
-        lines.append(f"v{net} {net} 0 pwl({points})")
+        lines.append(pwl_source(net, time, values, PWL_TOLERANCE))
     (folder / "frame_sequencer.inc").write_text("\n".join(lines) + "\n")
-    saved = SAVED + ["i(vvcc)"]
-    rshunt = [".option rshunt=1e12"]
-    return simulate(folder, frame_deck(folder, "frame", "benches/wakeup_frame.sp", rshunt, saved))
+    deck = frame_deck(folder, "frame", "benches/wakeup_frame.sp", [".option rshunt=1e12"], SAVED + ["i(vvcc)"],
+                      f"tran 0.25p {FRAME_STOP:.6g} 0 0.25p", macro=True)
+    return simulate(folder, deck)
+
+
+def settling(t, out, src, p4_ref, phase_ref, t_enable):
+    """Seconds from t_enable until 4f0 stays in tolerance, and whether that happened in the record.
+
+    A record that never settles gives its own length after t_enable, a lower bound that fails
+    the row.
+    """
+    sliding = sliding_fourth(t, out, src, F_IN, t_enable, window_periods=4, step_periods=1)
+    try:
+        return settle_time(sliding, p4_ref, phase_ref, t_enable=t_enable), 1
+    except MeasurementError:
+        return t[-1] - t_enable, 0
 
 
 def crossing(time, values, level, rising, after=0.0):
@@ -173,13 +185,7 @@ def main():
     for name in PHASES:
         rec = read_wrdata(records[name])
         t, out, src = rec.time, rec.column("v(rf_out)"), rec.column("v(src)")
-        sliding = sliding_fourth(t, out, src, F_IN, T_ENABLE, window_periods=4, step_periods=1)
-        try:
-            settle = settle_time(sliding, p4_ref, phase_ref, t_enable=T_ENABLE)
-            settled = 1
-        except MeasurementError:
-            # Never settled inside the record: the record length is a lower bound and fails the row.
-            settle, settled = t[-1] - T_ENABLE, 0
+        settle, settled = settling(t, out, src, p4_ref, phase_ref, T_ENABLE)
         p4, phase = settled_point(t, out, src, F_IN, t[-1] - 16 / F_IN, 16)
         ready = crossing(t, rec.column("v(ready)"), vddd / 2, True, T_ENABLE)
         charge_end = crossing(t, rec.column("v(fast_charge)"), vddd / 2, False, T_ENABLE)
@@ -206,11 +212,7 @@ def main():
     if frame_record is not None:
         rec = read_wrdata(frame_record)
         t, out, src = rec.time, rec.column("v(rf_out)"), rec.column("v(src)")
-        sliding = sliding_fourth(t, out, src, F_IN, T_FRAME_ON, window_periods=4, step_periods=1)
-        try:
-            settle, settled = settle_time(sliding, p4_ref, phase_ref, t_enable=T_FRAME_ON), 1
-        except MeasurementError:
-            settle, settled = t[-1] - T_FRAME_ON, 0
+        settle, settled = settling(t, out, src, p4_ref, phase_ref, T_FRAME_ON)
         p4, _ = settled_point(t, out, src, F_IN, t[-1] - 16 / F_IN, 16)
         # VCC's current over the last 40 input periods before enable returns
         vcc = charge(t, -rec.column("i(vvcc)") * 1e6)

@@ -1,6 +1,6 @@
 from .noise import added_phase_noise_dbc_hz, phase_sensitivity
 from .records import Record, RecordError, read_wrdata
-from .supply import charge, entry_time, running_mean, simplify
+from .supply import charge, entry_time, pwl_source, running_mean, simplify
 from .spectrum import (
     Harmonics,
     MeasurementError,

@@ -53,3 +53,10 @@ def simplify(time, values, tolerance):
             keep[middle] = True
             spans += [(first, middle), (middle, last)]
     return np.nonzero(keep)[0]
+
+
+def pwl_source(node, time, values, tolerance):
+    """A voltage source named v<node> that replays values at node, kept within tolerance."""
+    kept = simplify(time, values, tolerance)
+    points = " ".join(f"{time[i]:.6e} {values[i]:.6f}" for i in kept)
+    return f"v{node} {node} 0 pwl({points})"
