@@ -20,8 +20,8 @@ vvddd vddd 0 {vddd}
 xbuf_bias_en bias_en bias_en_q vddd 0 sg13g2_buf_4
 xbuf_fast_charge fast_charge fast_charge_q vddd 0 sg13g2_buf_4
 xbuf_ready ready ready_q vddd 0 sg13g2_buf_4
-* enable falls at t_off in the first run, and iref with it here; the pin keeps 1 pF, the pad's,
-* its protection's and the reference output's capacitance
+* enable falls at t_off in the first run, and iref with it here; the pin keeps 1 pF, ten times
+* the most that the wake-up allows, so the power-down rows hold with that much charge on it
 iiref vcc iref pwl(0 50u {t_off-10p} 50u {t_off+40p} 0)
 cpin iref 0 1p
 

@@ -419,3 +419,8 @@ the plan. The reviewer worked cases in Icarus, OpenVAF, ngspice and the stock fl
      - serious
      - Helper's collector on an enable-gated NMOS follower.
      - ``powerdown_pin``; ``powerdown`` with 1 pF; ``wakeup_after_frame``.
+   * - D2
+     - 1 pF on iref: the returning 50 uA charges it for 33 ns, past the 20 ns wake-up.
+     - moderate
+     - A limit of use: the port tables allow the pin 100 fF; the power-down bench keeps 1 pF.
+     - ``wakeup_after_frame`` (100 fF).

@@ -43,9 +43,9 @@ capacitors appear only as marked wire-load estimates and inside the inductor and
 | vcc | supply | 2.7 to 3.0 V | stack, buffer, bias |
 | vddd | supply | 1.08 to 1.32 V | sequencer and level-shifter inputs |
 | gnd | supply | 0 V | one ground |
-| iref | in | 50 uA | bias reference, off in power-down, back with enable |
+| iref | in | 50 uA, at most 100 fF to ground | bias reference, off in power-down, back with enable |
 | clk, rst_n, enable | in | 1.2 V CMOS | sequencer clock, reset, frame enable |
-| trim[4:0] | in | 1.2 V CMOS, static | Vtune code |
+| trim[4:0] | in | 1.2 V CMOS, static | Vtune code, 15 for this design |
 | ready | out | 1.2 V CMOS | 4f0 is settled |
 
 ## Results

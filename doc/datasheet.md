@@ -26,11 +26,11 @@ powers down between radar frames and wakes within 20 ns under a 400 MHz sequence
 | vcc | supply | 2.7 to 3.0 V | stack, buffer, bias |
 | vddd | supply | 1.08 to 1.32 V | sequencer and level-shifter inputs |
 | gnd | supply | 0 V | one ground for RF, bias and logic |
-| iref | in | 50 uA | bias reference, off in power-down and back with enable |
+| iref | in | 50 uA, at most 100 fF to ground | bias reference, off in power-down and back with enable |
 | clk | in | 400 MHz, 1.2 V CMOS | sequencer clock |
 | rst_n | in | 1.2 V CMOS | asynchronous reset, low active |
 | enable | in | 1.2 V CMOS | frame enable, asynchronous |
-| trim[4:0] | in | 1.2 V CMOS, static | Vtune code, 16 for this design |
+| trim[4:0] | in | 1.2 V CMOS, static | Vtune code, 15 for this design |
 | ready | out | 1.2 V CMOS | 4f0 has settled |
 
 ## Operating conditions
@@ -98,9 +98,9 @@ seventh. Enable falling, or reset, clears every flop and drops all three outputs
 | 4f0 within 1 dB and 10 deg of the always-on run | 20 ns | | 7.9 to 10.3 ns |
 | ready | after settling, 22.5 ns | 20.0 to 22.5 ns | 20.1 to 22.5 ns, at least 9.75 ns after settling |
 
-The transistor column comes from the wake-up bench (whole macro, RTL in co-simulation) with
-enable 0.1 ns after and 0.05 ns before a rising clock edge, which are the longest and shortest
-synchroniser delays. The plot shows the slow corner.
+The transistor column comes from the wake-up bench (whole macro, RTL in co-simulation, no
+capacitance on the iref pin) with enable 0.1 ns after and 0.05 ns before a rising clock edge,
+which are the longest and shortest synchroniser delays. The plot shows the slow corner.
 
 ![Wake-up at the slow corner](wakeup.png)
 
@@ -120,9 +120,9 @@ are discharged, iref is off, and the sequencer's clock is stopped at its root by
 while the drive stays on. Every supply is counted, and the clock runs at 400 MHz into the
 synthesised sequencer. The bench runs the sequencer on the kit's cells first, with the output
 buffers' inputs as its load, and then the macro with the drive on and its buffers fed with the
-sequencer's outputs; the supply currents of the two runs add. The iref pin carries 1 pF to
-ground, its pad's, protection's and reference output's capacitance, and holds only its own
-charge once the reference current leaves with enable.
+sequencer's outputs; the supply currents of the two runs add. The bench puts 1 pF on the iref
+pin, ten times the most that the wake-up allows, which holds only its own charge once the
+reference current leaves with enable.
 
 | Corner | From VCC | From vddd, sequencer | From vddd, macro | Total | Entry after enable falls |
 |---|---|---|---|---|---|
@@ -140,6 +140,15 @@ current is at most 1.58 uA at fast, 0.77 uA at typical, 0.57 uA at slow and 1.20
 slow_hot. Woken by the sequencer after a settled frame and 10 ns of power-down with 100 fF on
 the pin, 4f0 is within 1 dB and 10 deg of the always-on run 6.6 ns after enable at fast
 and 8.2 ns at typical (limit 20 ns).
+
+With 1 pF on the pin the macro misses the 20 ns wake-up, because the returning 50 uA must
+first charge the pin back to its biased level, 1.64 V at typical and 1.80 V at slow (operating
+point with bias on): 33 ns from 0 V with 1 pF, at most 3.6 ns with 100 fF. Fast charge ends 10
+to 12.5 ns after enable, while the mirror rail is still low, and leaves the filter nodes wrong.
+In the after-frame case at typical with 1 pF in place of 100 fF, run once to 40 ns after enable
+(design notes, The iref pin's capacitance at wake-up), the pin started from 0.76 V and the rail
+was up 19.4 ns after enable, and at the end of the run the filter nodes were 0.44 to 0.53 V
+high and 4f0 was 15 dB low and 22 deg off.
 
 No npn sees more than 0.25 V of reverse base-emitter voltage on the power-down edge or in
 the hold (project row, at most 0.5 V).

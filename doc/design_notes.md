@@ -853,3 +853,24 @@ against its 1 deg limit at slow and the earlier start could move it.
   driven_vce_least (0.2898 V at typical, 81 GHz) its only failures, both on the pending list. On
   a machine of 2 cores that CPU time would not fit the 120 min that CI is given; the aim of
   30 min is missed by 7 min here.
+
+## The iref pin's capacitance at wake-up
+
+- **The limit.** The wake-up bench has no capacitance on the iref pin and the after-frame row has
+  100 fF, so no bench wakes the macro with the 1 pF that the power-down benches put on the pin.
+  The returning 50 uA must charge the pin to its biased level before the mirror rail is up: 1.64
+  V at typical and 1.80 V at slow (operating point of the wake-up bench's always-on deck at
+  code 15, drive off, and the same deck on the slow corner's models), 33 and 36 ns from 0 V
+  with 1 pF, 3.3 and 3.6 ns with 100 fF. Fast charge ends 10 to 12.5 ns after enable.
+- **The run.** The after-frame case at typical (commit 484296c's netlists, `signoff sim` of the
+  wake-up bench on a copy with `cpin iref 0 1p` in benches/wakeup_frame.sp) read 21.5 ns, the
+  whole record after enable, against the 20 ns row. Its macro deck, run again to 40 ns after
+  enable with the bias nodes saved: 10 ns of power-down left the pin at 0.76 V; it was within
+  2% of 1.635 V 18.4 ns after enable and the rail within 2% of 0.85 V at 19.4 ns. 4f0 against
+  the always-on run: 1.7 dB low and 11.6 deg off at 8 ns, 4.2 dB and 10.6 deg at 15 ns, 41 dB
+  and 70 deg at 20 ns, 14.8 dB and 21.7 deg at 40 ns. At 40 ns gf_cas, gf_cb and gf_bc were
+  0.53, 0.44 and 0.44 V high, vb_cas 0.41 V high and vb_buf 0.34 V low: the copies set the
+  filters while the rail was low, and the megohm filters hold that error after fast charge ends.
+- **What changed.** Nothing in the circuit. The port tables give iref at most 100 fF to ground,
+  the capacitance with which the after-frame row is met, and the datasheet's power-down section
+  names 1 pF as the benches' condition and says that the macro misses the wake-up with it.
