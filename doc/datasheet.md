@@ -144,11 +144,9 @@ and 8.2 ns at typical (limit 20 ns).
 With 1 pF on the pin the macro misses the 20 ns wake-up, because the returning 50 uA must
 first charge the pin back to its biased level, 1.64 V at typical and 1.80 V at slow (operating
 point with bias on): 33 ns from 0 V with 1 pF, at most 3.6 ns with 100 fF. Fast charge ends 10
-to 12.5 ns after enable, while the mirror rail is still low, and leaves the filter nodes wrong.
-In the after-frame case at typical with 1 pF in place of 100 fF, run once to 40 ns after enable
-(design notes, The iref pin's capacitance at wake-up), the pin started from 0.76 V and the rail
-was up 19.4 ns after enable, and at the end of the run the filter nodes were 0.44 to 0.53 V
-high and 4f0 was 15 dB low and 22 deg off.
+to 12.5 ns after enable, while the mirror rail is still low, and leaves the filter nodes wrong;
+in one run at typical, 4f0 was still 15 dB low 40 ns after enable (design notes, The iref
+pin's capacitance at wake-up).
 
 No npn sees more than 0.25 V of reverse base-emitter voltage on the power-down edge or in
 the hold (project row, at most 0.5 V).

@@ -858,8 +858,8 @@ against its 1 deg limit at slow and the earlier start could move it.
 
 - **The limit.** The wake-up bench has no capacitance on the iref pin and the after-frame row has
   100 fF, so no bench wakes the macro with the 1 pF that the power-down benches put on the pin.
-  The returning 50 uA must charge the pin to its biased level before the mirror rail is up: 1.64
-  V at typical and 1.80 V at slow (operating point of the wake-up bench's always-on deck at
+  The returning 50 uA must charge the pin to its biased level before the mirror rail is up:
+  1.64 V at typical and 1.80 V at slow (operating point of the wake-up bench's always-on deck at
   code 15, drive off, and the same deck on the slow corner's models), 33 and 36 ns from 0 V
   with 1 pF, 3.3 and 3.6 ns with 100 fF. Fast charge ends 10 to 12.5 ns after enable.
 - **The run.** The after-frame case at typical (commit 484296c's netlists, `signoff sim` of the
